@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlist test sizing sweep run-tt signoff clean
+.PHONY: all netlist test sizing sweep tone run-tt signoff clean
 
 all: netlist
 
@@ -33,6 +33,17 @@ sizing:
 
 sweep:
 	$(PYTHON) -m telemetry.sweep doc/loop_sweep.rst
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+CORNER ?= tt
+
+# about 80 CPU minutes a corner
+tone: netlist
+	@echo "modulator_tone at $(CORNER): 8,448 periods of the transistor modulator, about 80 minutes"
+	signoff sim benches/long.toml modulator_tone --corner $(CORNER) --out build/tone/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

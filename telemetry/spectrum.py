@@ -106,3 +106,20 @@ def analyse(samples, tone_bin, clock_hz, band_hz):
     if noise <= 0:
         raise SpectrumError("no noise in band: the record is not a measurement")
     return Result(signal, noise, spur, spur_bin)
+
+
+def harmonic_dbc(samples, tone_bin, order):
+    """Power of one harmonic of a coherent tone against the tone, in dBc."""
+    samples = np.asarray(samples, dtype=float)
+    points = len(samples)
+    if samples.ndim != 1 or points < 64 or points & (points - 1):
+        raise SpectrumError(f"record length {points} is not a power of two of at least 64")
+    if order < 2 or tone_bin <= LOBE:
+        raise SpectrumError(f"harmonic {order} of bin {tone_bin} cannot be measured")
+    harmonic_bin = order * tone_bin
+    if harmonic_bin + LOBE > points // 2:
+        raise SpectrumError(f"harmonic {order} of bin {tone_bin} lies beyond half the record")
+    power = np.abs(np.fft.rfft(samples * window(points))) ** 2
+    tone = power[tone_bin - LOBE:tone_bin + LOBE + 1].sum()
+    harmonic = power[harmonic_bin - LOBE:harmonic_bin + LOBE + 1].sum()
+    return 10 * np.log10(harmonic / tone)
