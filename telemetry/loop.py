@@ -248,10 +248,10 @@ def scaled(oob_gain, centre_rc, centre_delay, typical_peaks, worst_peaks):
     return Design(oob_gain, centre_rc, centre_delay, loop, realise(loop, a1, scale))
 
 
-def evaluate(real, conditions, points=65536):
-    """SQNR in dB and both peaks for one case at -6 dBFS."""
+def evaluate(real, conditions, points=65536, amplitude=MINUS_6_DBFS):
+    """SQNR in dB and both peaks for one case with one tone amplitude."""
     cycles = spectrum.tone_cycles(points)
-    run = simulate(real, tone(points, MINUS_6_DBFS, cycles), conditions)
+    run = simulate(real, tone(points, amplitude, cycles), conditions)
     result = spectrum.analyse(run.bits, cycles, CLOCK_HZ, BAND_HZ)
     return result.sndr_db, run.peak_first, run.peak_second
 
@@ -266,14 +266,19 @@ EDGE_DELAYS = (0.45 + 1 / PERIOD_NS, 0.55 + 4 / PERIOD_NS)
 OTA_LAG = {"first": 1 / (2 * math.pi * 15e6 * 0.7), "second": 1 / (2 * math.pi * 25e6 * 0.7)}
 
 
+# one record can be lucky by a few dB, so the sweep takes several levels
+LEVELS_DBFS = (-6.2, -6.1, -6.0, -5.9, -5.8)
+
+
 @dataclass(frozen=True)
 class SweepRow:
     design: Design
-    worst_sqnr: float
+    worst_sqnr: float             # lowest record over the grid and levels
     worst_case: tuple
     typical_sqnr: float
     peak_first: float             # largest over the grid, scaled design
     peak_second: float
+    worst_mean_sqnr: float = math.nan   # lowest mean over levels of a grid case
 
 
 def extras(line_delays, rc_ratio):
@@ -288,22 +293,36 @@ def typical_conditions(centre_rc, line_delays):
     return Conditions(centre_rc, sum(EDGE_DELAYS) / 2, first, second)
 
 
-def sweep_point(oob_gain, centre_rc, centre_delay, line_delays, points=65536):
+def level_amplitude(dbfs):
+    return FULL_SCALE * 10 ** (dbfs / 20)
+
+
+def sweep_point(oob_gain, centre_rc, centre_delay, line_delays, points=65536, levels_dbfs=()):
+    """Worst SQNR over the grid, and the design scaled from the -6 dBFS peaks.
+
+    Records at levels_dbfs are added to the -6 dBFS one for the SQNR figures;
+    the scaling always comes from the -6 dBFS record alone.
+    """
+    extra_levels = [level for level in levels_dbfs if level != -6.0]
     _, unit = unit_design(oob_gain, centre_delay)
     typical_sqnr, *typical_peaks = evaluate(unit, typical_conditions(centre_rc, line_delays), points)
     worst = (math.inf, None)
+    worst_mean = math.inf
     peaks = [0.0, 0.0]
     for spread in SPREAD:
         for delay in EDGE_DELAYS:
             first, second = extras(line_delays, spread)
-            sqnr, high1, high2 = evaluate(unit, Conditions(spread * centre_rc, delay, first, second), points)
+            conditions = Conditions(spread * centre_rc, delay, first, second)
+            sqnr, high1, high2 = evaluate(unit, conditions, points)
             peaks = [max(peaks[0], high1), max(peaks[1], high2)]
-            if sqnr < worst[0]:
-                worst = (sqnr, (spread, round(delay, 3)))
+            records = [sqnr] + [evaluate(unit, conditions, points, level_amplitude(level))[0] for level in extra_levels]
+            if min(records) < worst[0]:
+                worst = (min(records), (spread, round(delay, 3)))
+            worst_mean = min(worst_mean, sum(records) / len(records))
     chosen = scaled(oob_gain, centre_rc, centre_delay, typical_peaks, peaks)
     peak1 = peaks[0] * chosen.real.a1
     peak2 = peaks[1] * chosen.real.k21 * chosen.real.a1 / chosen.loop.k1
-    return SweepRow(chosen, worst[0], worst[1], typical_sqnr, peak1, peak2)
+    return SweepRow(chosen, worst[0], worst[1], typical_sqnr, peak1, peak2, worst_mean)
 
 
 def best(rows):
@@ -311,3 +330,15 @@ def best(rows):
     if not rows:
         raise RuntimeError("empty sweep")
     return max(rows, key=lambda row: row.worst_sqnr)
+
+
+def keep_or_replace(rows, current, margin_db=1.0):
+    """The current design point unless another beats its worst SQNR by more than margin_db."""
+    incumbent = [row for row in rows
+                 if (row.design.oob_gain, row.design.centre_rc, row.design.centre_delay) == current]
+    if len(incumbent) != 1:
+        raise RuntimeError(f"design point {current} is not exactly once in the sweep")
+    challenger = best(rows)
+    if challenger.worst_sqnr > incumbent[0].worst_sqnr + margin_db:
+        return challenger
+    return incumbent[0]

@@ -89,3 +89,30 @@ def test_ideal_loop_tracks_dc_input():
     for vin, expected in ((0.4, 0.75), (-0.4, 0.25)):
         run = loop.simulate(real, np.full(4096, vin))
         assert run.bits[512:].mean() == pytest.approx(expected, abs=0.005)
+
+
+def sweep_row(gain, worst):
+    design = loop.Design(gain, 1.0, 0.5, None, None)
+    return loop.SweepRow(design, worst, (1.0, 0.5), worst + 5, 0.5, 0.5, worst + 1)
+
+
+def test_design_point_is_kept_within_one_db():
+    rows = [sweep_row(1.9, 75.0), sweep_row(1.5, 75.9)]
+    assert loop.keep_or_replace(rows, (1.9, 1.0, 0.5)).design.oob_gain == 1.9
+    assert loop.keep_or_replace(list(reversed(rows)), (1.9, 1.0, 0.5)).design.oob_gain == 1.9
+
+
+def test_design_point_is_replaced_beyond_one_db():
+    rows = [sweep_row(1.9, 75.0), sweep_row(1.5, 76.2), sweep_row(1.7, 76.1)]
+    assert loop.keep_or_replace(rows, (1.9, 1.0, 0.5)).design.oob_gain == 1.5
+    assert loop.keep_or_replace(list(reversed(rows)), (1.9, 1.0, 0.5)).design.oob_gain == 1.5
+
+
+def test_missing_design_point_is_refused():
+    with pytest.raises(RuntimeError):
+        loop.keep_or_replace([sweep_row(1.5, 76.0)], (1.9, 1.0, 0.5))
+
+
+def test_levels_set_the_tone_amplitude():
+    assert loop.level_amplitude(-6.0) == pytest.approx(loop.MINUS_6_DBFS)
+    assert loop.level_amplitude(-5.8) / loop.level_amplitude(-6.2) == pytest.approx(10 ** (0.4 / 20))
