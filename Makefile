@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlist test sizing sweep tone run-tt signoff clean
+.PHONY: all netlist test sizing sweep tone crossings mismatch run-tt signoff clean
 
 all: netlist
 
@@ -44,6 +44,23 @@ CORNER ?= tt
 tone: netlist
 	@echo "modulator_tone at $(CORNER): 8,448 periods of the transistor modulator, about 80 minutes"
 	signoff sim benches/long.toml modulator_tone --corner $(CORNER) --out build/tone/$(CORNER)
+
+CROSSINGS    := ss_cold_lowrc,ff_hot_lowv,ff_hot_lowv_highrc
+CROSSING_RUN := signoff sim benches/long.toml noise_first stability_first stability_second modulator_dc \
+                --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+MISMATCH_RUN := signoff sim benches/long.toml modulator_dc stability_first stability_second \
+                --corner tt --samples 30 -j 6 --out build/mismatch
+
+# a bench that misses its row still leaves a table to record
+crossings: netlist
+	@echo "block benches and modulator_dc at $(CROSSINGS): about 30 minutes on 4 cores"
+	-$(CROSSING_RUN)
+	$(PYTHON) -m telemetry.record "Crossings of the specification's ranges" build/crossings doc/crossings.rst "make crossings"
+
+mismatch: netlist
+	@echo "30 mismatch samples of modulator_dc and both stability benches at tt: about 40 minutes on 6 cores"
+	-$(MISMATCH_RUN)
+	$(PYTHON) -m telemetry.record "Mismatch at the typical corner" build/mismatch doc/mismatch.rst "make mismatch"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
