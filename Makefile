@@ -69,7 +69,8 @@ mismatch: netlist
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-run-tt: netlist
+run-tt: all
+	@echo "modulator_dc at tt: 320 periods of the transistor modulator at +0.4 V, about 4 minutes on one core"
 	signoff sim signoff/modulator.toml modulator_dc --corner tt
 
 signoff: netlist
