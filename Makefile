@@ -15,7 +15,7 @@ all: netlist
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/next_stage.spice
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch
@@ -23,6 +23,11 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# R21's drawn length, for the first integrator's load in its benches
+build/netlist/next_stage.spice: build/netlist/integrator_second.spice telemetry/netlist.py
+	$(PYTHON) -m telemetry.netlist next-stage $< > $@.partial || { rm -f $@.partial; exit 1; }
+	mv $@.partial $@
 
 # ------------------------------------------------------------------------------
 # Loop and sizing

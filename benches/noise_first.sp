@@ -2,49 +2,73 @@
 * ------------------------------------------------------------------------------
 * noise_first.sp   .noise of integrator_first, 10 Hz to 20 kHz
 * ------------------------------------------------------------------------------
-* The DAC inputs sit at VCM, their mean level at zero input. An inductor from
-* each output back to the input pin closes a DC servo far below 10 Hz, so the
-* outputs rest near VCM.
+* The DAC inputs sit at VCM, their mean level at zero input. A DC servo far
+* below 10 Hz moves the input sources apart by the differential output, so the
+* outputs rest near VCM. It acts on the difference alone, so the CMFB sets the
+* output common mode and no bench current flows into the outputs. Every bench
+* element is noiseless, so the figure is the noise of integrator_first alone.
 
-.param r21=526.27k
+.include $ROOT/build/netlist/next_stage.spice
 
-xdut  inp inn d1p d1n outp outn cm ib1 vdd 0 integrator_first
-xbias ib ib1 ib2 0 bias
+xdut  inp inn d1p d1n outp outn cm ib vdd 0 integrator_first
 
 vsupply vdd 0 {vdd}
 vcm     cm_src 0 0.9
 rcm     cm_src cm 100 noisy=0
-ibias   0 ib 10u
-rbias   ib 0 10meg noisy=0
-vsink   ib2 0 0.9
 
-* differential input, 1 kohm per side, noiseless
+* bias input: 10 uA sink
+ibias   ib 0 10u
+rbias   ib 0 10meg noisy=0
+
+* differential input with the servo, 1 kohm per side
 vdiff   diff 0 dc 0 ac 1
-einp    inp_src cm_src diff 0 0.5
-einn    inn_src cm_src diff 0 -0.5
+einp    inp_in cm_src diff 0 0.5
+einn    inn_in cm_src diff 0 -0.5
+eservop inp_src inp_in servo 0 1
+eservon inn_src inn_in servo 0 -1
 rinp    inp_src inp 1k noisy=0
 rinn    inn_src inn 1k noisy=0
 
-* DAC at its mean level through switch-like resistance, noiseless
+* DAC at its mean level through switch-like resistance
 rd1p    cm_src d1p 1k noisy=0
 rd1n    cm_src d1n 1k noisy=0
 
-* DC servo
-lservop outn inp 1meg
-lservon outp inn 1meg
+* DC servo: half the differential output, filtered
+eservo  servo_in 0 outn outp 0.5
+rservo  servo_in servo 1e9 noisy=0
+cservo  servo 0 1
 
-* next stage: R21 into a virtual ground
-rloadp  outp cm_src {r21} noisy=0
-rloadn  outn cm_src {r21} noisy=0
+* next stage: R21 into its virtual ground, silenced in the control block
+xloadp  outp vground 0 sky130_fd_pr__res_high_po_0p35 l={r21_length}
+xloadn  outn vground 0 sky130_fd_pr__res_high_po_0p35 l={r21_length}
+vground vground 0 0.9
 cloadp  outp 0 50f
 cloadn  outn 0 50f
 
 .control
 set num_threads=1
+
+* the kit resistor takes no noisy parameter, so its two elements are altered
+alter @r.xloadp.x0.rhead[noisy]=0
+alter @r.xloadp.x0.rbody[noisy]=0
+alter @r.xloadn.x0.rhead[noisy]=0
+alter @r.xloadn.x0.rbody[noisy]=0
+
+* operating point
 op
 let out_cm = (v(outp) + v(outn))/2
 let out_dm = v(outp) - v(outn)
 print out_cm out_dm
+if abs(v(outp) - v(cm_src)) > 0.05
+  echo "noise_first: OUTP sits more than 50 mV from VCM"
+  quit 1
+end
+if abs(v(outn) - v(cm_src)) > 0.05
+  echo "noise_first: OUTN sits more than 50 mV from VCM"
+  quit 1
+end
+
+* input noise
 noise v(outp,outn) vdiff dec 50 10 20k 0
 setplot noise2
 let vn_uvrms = inoise_total*1e6

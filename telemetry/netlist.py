@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
 from dataclasses import dataclass, field
 
 
@@ -17,6 +18,25 @@ class Device:
     model: str
     parameters: dict = field(default_factory=dict)
 
+    @property
+    def is_mosfet(self):
+        return self.name[0].lower() == "x" and "fet" in self.model.lower() and len(self.nodes) == 4
+
+    def touches(self, nets):
+        return any(on_net(node, net) for node in self.nodes for net in nets)
+
+
+def on_net(node, net):
+    """True for the net itself or one of its pieces (NET__n) in an extracted netlist."""
+    node = node.upper()
+    net = net.upper()
+    return node == net or node.startswith(net + "__")
+
+
+def between(devices, first_nets, second_nets):
+    """Devices with terminals on both groups of nets."""
+    return [device for device in devices if device.touches(first_nets) and device.touches(second_nets)]
+
 
 @dataclass
 class Subcircuit:
@@ -30,12 +50,19 @@ class Subcircuit:
                 return device
         raise NetlistError(f"no device {name} in {self.name}")
 
+    def gates_on(self, net):
+        return [device for device in self.devices if device.is_mosfet and on_net(device.nodes[1], net)]
+
+
+_INLINE_COMMENT = re.compile(r"\s+(?:\$(?:\s.*)?|\*\*FLOATING.*)$")
+
 
 def logical_lines(text):
     """Lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        # extracted netlists end some lines with $ or **FLOATING remarks
+        line = _INLINE_COMMENT.sub("", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:
@@ -132,3 +159,58 @@ def rewire(text, name, changes, new_ports):
     if pending:
         raise NetlistError(f"devices not found in {name}: {', '.join(sorted(pending))}")
     return "\n".join(output) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Next-stage load
+# ------------------------------------------------------------------------------
+
+NEXT_STAGE_MODEL = "sky130_fd_pr__res_high_po_0p35"
+
+
+def r21_length(text):
+    """Drawn length in um of R21, from integrator_second's inputs to its summing nets."""
+    circuit = subcircuit(text, "integrator_second")
+    lengths = []
+    for port, summing in (("INP", "XP"), ("INN", "XN")):
+        found = between(circuit.devices, [port], [summing])
+        if len(found) != 1:
+            raise NetlistError(f"expected one resistor from {port} to {summing} in integrator_second, "
+                               f"found {len(found)}")
+        device = found[0]
+        if device.model.lower() != NEXT_STAGE_MODEL:
+            raise NetlistError(f"R21 ({device.name}) is a {device.model}, not a {NEXT_STAGE_MODEL}")
+        multiplier = number(device.parameters.get("m", "1")) * number(device.parameters.get("mult", "1"))
+        if multiplier != 1:
+            raise NetlistError(f"R21 ({device.name}) has a multiplier of {multiplier:g}")
+        if "l" not in device.parameters:
+            raise NetlistError(f"R21 ({device.name}) has no length")
+        lengths.append(number(device.parameters["l"]))
+    if lengths[0] != lengths[1]:
+        raise NetlistError(f"R21 differs between the sides: {lengths[0]} and {lengths[1]} um")
+    return lengths[0]
+
+
+def next_stage_text(text, source):
+    return f"* R21 of integrator_second, from {source}\n.param r21_length={r21_length(text):.10g}\n"
+
+
+def next_stage(path):
+    with open(path) as handle:
+        return next_stage_text(handle.read(), path)
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] != "next-stage":
+        print("usage: python3 -m telemetry.netlist next-stage INTEGRATOR_SECOND.spice", file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(next_stage(argv[2]))
+    except (NetlistError, OSError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 """Signoff command bench: python3 -m telemetry.stability first|second
 
-The differential loop is broken at the output-side terminals of the
-integrating capacitors and the common-mode loop at the CMFB amplifier's sense
-gate, both inside the simulated netlist. Inductors from each output back to the
-input pins form a DC servo far below 0.1 Hz, so the outputs rest near VCM; a
-source in series with them moves the outputs to their typical peak for the
-second reading.
+The differential loop is broken where the integrating capacitance meets the
+OTA output, and the common-mode loop at the CMFB amplifier's sense gate, both
+inside the simulated netlist. Devices are found by the nets they join, so the
+same code serves the schematic and an extracted netlist. A DC servo far below
+0.1 Hz steers the input sources so that the differential output rests at zero,
+or at the integrator's typical peak at -6 dBFS for the later readings, while
+the CMFB alone sets the output common mode. The second integrator is read with
+its comparator in reset and evaluating.
 """
 
 import os
@@ -19,55 +21,88 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, margin, netlist
+from . import capacitance, loop, margin, netlist, sizing
 
 SERVO_LIMIT = 0.05                # V, each output from VCM
-TYPICAL_PEAK = 0.55               # V differential
+PEAK_TOLERANCE = 0.05             # V, differential output from its target
+CAPACITANCE_TOLERANCE = 0.01      # moved capacitance against the schematic's
+SCHEMATIC = os.path.join("build", "netlist", "{cell}.spice")
+NEXT_STAGE = os.path.join("build", "netlist", "next_stage.spice")
+
+
+@dataclass(frozen=True)
+class Reading:
+    label: str
+    at_peak: bool
+    clock: str = ""               # comparator clock node, second stage only
+
+    @property
+    def evaluating(self):
+        return self.clock == "vdd"
 
 
 @dataclass(frozen=True)
 class Stage:
     cell: str
-    capacitors: tuple             # P side, N side
-    outputs: tuple                # OUTP, OUTN port names
+    tails: tuple                  # drain nets of the tail current sources
     fixture: str                  # bench lines around xdut
+    readings: tuple
+    next_stage: bool = False      # load includes R21's length
 
 
 FIRST_LOAD = """
 * next stage: R21 into its virtual ground
-rnextp outp cm_src {load_ohms}
-rnextn outn cm_src {load_ohms}
+xnextp outp cm_src 0 sky130_fd_pr__res_high_po_0p35 l={{r21_length}}
+xnextn outn cm_src 0 sky130_fd_pr__res_high_po_0p35 l={{r21_length}}
 cnextp outp 0 60f
 cnextn outn 0 60f
 """
 
 SECOND_LOAD = """
-* comparator input pair, held in reset
-xload outp outn 0 q qb dout vdd 0 comparator
+* comparator input pair
+xload outp outn {clock} q qb dout vdd 0 comparator
 cdout dout 0 50f
+{latch}
 """
 
-# DAC at its mean level; inductors to the input pins close the DC servo
+# With the clock held high the plain DC solution is the latch's balanced
+# point, which no conversion holds. The nodeset steers it to the decision that
+# a positive input makes, and the run is refused unless that decision holds.
+DECIDED = ".nodeset v(xload.op)={vdd} v(xload.om)=0"
+DECIDED_VOLTS = 1.0
+
+# The DC servo moves the two input sources apart by the differential output,
+# filtered far below 0.1 Hz. It must act on the difference alone. A servo that
+# also ties the output common mode to the sources drives bench current into the
+# outputs, about 14 uA into each of OTA1's at ss_cold, and starves the output
+# stage.
 FIXTURE = """
 xdut inp inn dacp dacn outp outn cm ib vdd 0 brkp brkn cms cmsbrk {cell}
-rinp  inp_src inp {source}
-rinn  inp_src inn {source}
-vin   inp_src 0 0.9
-rdacp dac_src dacp 1k
-rdacn dac_src dacn 1k
-vdac  dac_src 0 0.9
-lservop outn servon 1e6
-voffp   servon inp {{-voff/2}}
-lservon outp servop 1e6
-voffn   servop inn {{voff/2}}
+vin    in_cm 0 0.9
+eservo servo_in 0 outn outp 0.5
+rservo servo_in servo 1e9
+cservo servo 0 1
+einp   inp_drv in_cm servo 0 1
+einn   inn_drv in_cm servo 0 -1
+voffp  inp_src inp_drv {{voff/2}}
+voffn  inn_src inn_drv {{-voff/2}}
+rinp   inp_src inp {source}
+rinn   inn_src inn {source}
+* DAC at its mean level
+rdacp  dac_src dacp 1k
+rdacn  dac_src dacn 1k
+vdac   dac_src 0 0.9
 """
 
 FIRST_FIXTURE = FIXTURE.replace("{source}", "1k") + FIRST_LOAD
 SECOND_FIXTURE = FIXTURE.replace("{source}", "2k") + SECOND_LOAD
 
 STAGES = {
-    "first": Stage("integrator_first", ("XC1P", "XC1N"), ("OUTP", "OUTN"), FIRST_FIXTURE),
-    "second": Stage("integrator_second", ("XC2P", "XC2N"), ("OUTP", "OUTN"), SECOND_FIXTURE),
+    "first": Stage("integrator_first", ("TAIL", "TAILC"), FIRST_FIXTURE,
+                   (Reading("centre", False), Reading("peak", True)), next_stage=True),
+    "second": Stage("integrator_second", ("TAIL", "CMTAIL"), SECOND_FIXTURE,
+                    (Reading("centre", False, "0"), Reading("peak", True, "0"),
+                     Reading("evaluating", True, "vdd"))),
 }
 
 COMMON = """
@@ -93,31 +128,109 @@ POINTS = 20 * 11 + 1
 
 RUNS = (("dm_v", 1, 0, 0, 0), ("dm_i", 0, 1, 0, 0), ("cm_v", 0, 0, 1, 0), ("cm_i", 0, 0, 0, 1))
 
+BREAKS = ("BRKP", "BRKN")
 
-def tail_devices(circuit):
-    tails = [device for device in circuit.devices if device.name.lower().startswith("xmtail")]
-    if not tails:
-        raise netlist.NetlistError(f"{circuit.name} has no tail devices (XMTAIL*)")
+
+# ------------------------------------------------------------------------------
+# Netlist preparation
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Tail:
+    net: str
+    device: netlist.Device
+    drain: str
+    source: str
+
+
+def tail_terminals(device, net):
+    """(drain, source) of a MOSFET between a tail net and VSS, in either order, or None."""
+    first, _, second, _ = device.nodes
+    if netlist.on_net(first, net) and netlist.on_net(second, "VSS"):
+        return first, second
+    if netlist.on_net(second, net) and netlist.on_net(first, "VSS"):
+        return second, first
+    return None
+
+
+def tail_devices(circuit, nets):
+    """Tail current sources, found by their drain nets; every net must have one."""
+    tails = []
+    for net in nets:
+        found = [Tail(net, device, *tail_terminals(device, net)) for device in circuit.devices
+                 if device.is_mosfet and tail_terminals(device, net)]
+        if not found:
+            raise netlist.NetlistError(f"{circuit.name} has no tail device from {net} to VSS")
+        tails += found
     return tails
 
 
-def prepared_netlist(text, stage):
-    """Netlist with the probe nodes brought out as ports of the cell."""
-    circuit = netlist.subcircuit(text, stage.cell)
+# The schematic netlist is the reference rather than the sizing formula,
+# because LVS holds the layout to the schematic's drawn units, while the formula
+# gives the value before rounding and misses any change made in the schematic.
+def schematic_capacitance(cell):
+    """Integrating capacitance of each side in the cell's schematic netlist."""
+    path = SCHEMATIC.format(cell=cell)
+    with open(path) as handle:
+        return capacitance.cell_capacitance(netlist.subcircuit(handle.read(), cell))
+
+
+def feedback_moves(circuit):
+    """Node changes that take every element across the differential break to its probe node.
+
+    Returns the changes and the capacitance moved on each side.
+    """
     changes = {}
-    for capacitor, output in zip(stage.capacitors, reversed(stage.outputs)):
-        device = circuit.device(capacitor)
-        if len(device.nodes) != 2 or device.nodes[1].upper() != output:
-            raise netlist.NetlistError(f"{capacitor} must run from its summing node to {output}")
-        changes[capacitor] = {output: "BRK" + capacitor[-1]}
-    gates = [device for device in circuit.devices
-             if "fet" in device.model.lower() and len(device.nodes) == 4 and device.nodes[1].upper() == "CMS"]
+    moved = []
+    for (summing, output), probe in zip(capacitance.INTEGRATING[circuit.name.lower()], BREAKS):
+        devices = netlist.between(circuit.devices, summing, [output])
+        if not devices:
+            raise netlist.NetlistError(f"nothing joins {'/'.join(summing)} and {output} in {circuit.name}: "
+                                       f"the integrating capacitance must run from its summing node to {output}")
+        total = 0.0
+        for device in devices:
+            total += capacitance.element_capacitance(device)
+            changes[device.name] = {node: probe for node in device.nodes if netlist.on_net(node, output)}
+        moved.append(total)
+    return changes, moved
+
+
+def check_moved(cell, moved, reference):
+    for probe, value, expected in zip(BREAKS, moved, reference):
+        if abs(value / expected - 1) > CAPACITANCE_TOLERANCE:
+            raise netlist.NetlistError(
+                f"half-broken loop in {cell}: {value * 1e12:.4f} pF moved to {probe} against "
+                f"{expected * 1e12:.4f} pF of integrating capacitance in the schematic")
+
+
+def prepared_netlist(text, stage, reference=None):
+    """Netlist with the probe nodes brought out as ports of the cell, and the cell as read.
+
+    The CMS piece on the sense gates becomes the probe's port. reference holds
+    the integrating capacitance of each side, by default the schematic's.
+    """
+    circuit = netlist.subcircuit(text, stage.cell)
+    changes, moved = feedback_moves(circuit)
+    check_moved(stage.cell, moved, schematic_capacitance(stage.cell) if reference is None else reference)
+
+    gates = circuit.gates_on("CMS")
     if not gates:
         raise netlist.NetlistError(f"no transistor gate on CMS in {stage.cell}")
+    pieces = sorted({device.nodes[1] for device in gates})
+    if len(pieces) != 1:
+        raise netlist.NetlistError(f"CMFB sense gates of {stage.cell} sit on several pieces of CMS: "
+                                   f"{', '.join(pieces)}")
+    sense = pieces[0]
     for device in gates:
-        changes[device.name] = {"CMS": "CMSBRK"}
-    return netlist.rewire(text, stage.cell, changes, ["BRKP", "BRKN", "CMS", "CMSBRK"]), circuit
+        if device.name in changes:
+            raise netlist.NetlistError(f"{device.name} sits both across the break and on CMS")
+        changes[device.name] = {sense: "CMSBRK"}
+    return netlist.rewire(text, stage.cell, changes, [*BREAKS, sense, "CMSBRK"]), circuit
 
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
 
 def node_voltage(circuit, node, port_nets):
     """ngspice expression for a node of xdut."""
@@ -126,11 +239,20 @@ def node_voltage(circuit, node, port_nets):
     return "0" if net == "0" else f"v({net})"
 
 
-def deck(stage, header, cells, fixture, tails, offset, prefix):
-    measures = ["let out_p = v(outp)", "let out_n = v(outn)", "print out_p out_n"]
+def tail_measures(tails):
+    lines = []
     for number, (drain, source) in enumerate(tails):
-        measures.append(f"let tail{number} = {drain} - {source}")
-        measures.append(f"print tail{number}")
+        lines.append(f"let tail{number} = {drain} - {source}")
+        lines.append(f"print tail{number}")
+    return lines
+
+
+def deck(stage, header, cells, fixture, tails, offset, prefix, includes=(), evaluating=False):
+    measures = ["let out_p = v(outp)", "let out_n = v(outn)", "print out_p out_n",
+                "let offset = v(xdut.xp) - v(xdut.xn)", "print offset"]
+    measures += tail_measures(tails)
+    if evaluating:
+        measures += ["let latch = v(xload.op) - v(xload.om)", "print latch"]
     runs = []
     for name, vac_dm, iac_dm, vac_cm, iac_cm in RUNS:
         runs += [f"alterparam vac_dm={vac_dm}", f"alterparam iac_dm={iac_dm}",
@@ -142,6 +264,7 @@ def deck(stage, header, cells, fixture, tails, offset, prefix):
         f"* stability of {stage.cell}",
         f".include {header}",
         f".include {cells}",
+        *[f".include {path}" for path in includes],
         f".param voff={offset} vac_dm=0 iac_dm=0 vac_cm=0 iac_cm=0",
         COMMON,
         fixture,
@@ -195,6 +318,51 @@ def printed(log):
     return values
 
 
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def typical_peaks():
+    """Differential peak of each integrator at -6 dBFS, chosen design under typical conditions."""
+    design = sizing.chosen_design()
+    conditions = loop.typical_conditions(design.centre_rc, sizing.line_delays())
+    _, first, second = loop.evaluate(design.real, conditions)
+    return {"first": first, "second": second}
+
+
+def worst_margins(margins):
+    """Least differential and common-mode margin over the readings, from (dm, cm) pairs."""
+    if not margins:
+        raise margin.MarginError("no readings")
+    return (min(dm.phase_margin_deg for dm, _ in margins),
+            min(cm.phase_margin_deg for _, cm in margins))
+
+
+def least_vds(values_mv):
+    """Least VDS of each tail net, from {net: [VDS of each device]}."""
+    if not values_mv or not all(values_mv.values()):
+        raise netlist.NetlistError("no tail VDS read")
+    return {net: min(values) for net, values in values_mv.items()}
+
+
+def simulate(path, folder, evaluating=False):
+    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    with open(os.path.splitext(path)[0] + ".log", "w") as handle:
+        handle.write(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path}")
+    if "source stepping failed" in log:
+        raise RuntimeError(f"no DC operating point in {path}")
+    values = printed(done.stdout)
+    for name in ("out_p", "out_n", "offset") + (("latch",) if evaluating else ()):
+        if name not in values:
+            raise RuntimeError(f"{name} missing from the log of {path}")
+    if evaluating and values["latch"] < DECIDED_VOLTS:
+        raise RuntimeError(f"the comparator latch is not decided in {path} (OP - OM = {values['latch']:.3f} V)")
+    return values
+
+
 def run(which):
     stage = STAGES[which]
     folder = os.environ["SIGNOFF_DIR"]
@@ -203,70 +371,69 @@ def run(which):
         text = handle.read()
 
     prepared, circuit = prepared_netlist(text, stage)
+    _, moved = feedback_moves(circuit)
     cells = os.path.join(folder, "probed_cells.spice")
     with open(cells, "w") as handle:
         handle.write(prepared)
 
-    load_ohms = 0.0
-    if which == "first":
-        second = netlist.subcircuit(text, "integrator_second").device("XR21P")
-        if "res_high_po_0p35" not in second.model:
-            raise netlist.NetlistError(f"R21 is a {second.model}, not a 0.35 um res_high_po")
-        load_ohms = kit.resistance(0.35, netlist.number(second.parameters["l"]), os.environ["SIGNOFF_CORNER"])
-    fixture = stage.fixture.format(cell=stage.cell, load_ohms=f"{load_ohms:.6g}")
+    includes = []
+    if stage.next_stage:
+        if not os.path.isfile(NEXT_STAGE):
+            raise OSError(f"{NEXT_STAGE} is missing (make netlist writes it)")
+        includes.append(os.path.abspath(NEXT_STAGE))
 
     port_nets = ["inp", "inn", "dacp", "dacn", "outp", "outn", "cm", "ib", "vdd", "0"]
-    devices = tail_devices(circuit)
-    tails = [(node_voltage(circuit, device.nodes[0], port_nets), node_voltage(circuit, device.nodes[2], port_nets))
-             for device in devices]
+    tails = tail_devices(circuit, stage.tails)
+    probes = [(node_voltage(circuit, tail.drain, port_nets), node_voltage(circuit, tail.source, port_nets))
+              for tail in tails]
+    target = typical_peaks()[which]
 
     results = {}
-    for label, offset in (("centre", 0.0), ("peak", TYPICAL_PEAK)):
-        prefix = os.path.join(folder, label)
-        path = prefix + ".sp"
-        with open(path, "w") as handle:
-            handle.write(deck(stage, header, cells, fixture, tails, offset, prefix))
-        done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-        with open(prefix + ".log", "w") as handle:
-            handle.write(done.stdout + done.stderr)
-        if done.returncode != 0:
-            print(f"ngspice failed on {path}", file=sys.stderr)
-            return 1
-        if "source stepping failed" in done.stdout + done.stderr:
-            print(f"no DC operating point in {prefix}.log", file=sys.stderr)
-            return 1
-        values = printed(done.stdout)
-        if "out_p" not in values or "out_n" not in values:
-            print(f"no operating point in {prefix}.log", file=sys.stderr)
-            return 1
-        results[label] = (values, *loop_margins(prefix))
+    for reading in stage.readings:
+        offset = target if reading.at_peak else 0.0
+        latch = DECIDED if reading.evaluating else ""
+        fixture = stage.fixture.format(cell=stage.cell, clock=reading.clock, latch=latch)
+        prefix = os.path.join(folder, reading.label)
+        with open(prefix + ".sp", "w") as handle:
+            handle.write(deck(stage, header, cells, fixture, probes, offset, prefix, includes, reading.evaluating))
+        values = simulate(prefix + ".sp", folder, reading.evaluating)
+        results[reading.label] = (values, *loop_margins(prefix))
 
     centre = results["centre"][0]
     servo_error = max(abs(centre["out_p"] - 0.9), abs(centre["out_n"] - 0.9))
-    peak = results["peak"][0]
-    peak_swing = peak["out_p"] - peak["out_n"]
-    tails_mv = [1e3 * centre[f"tail{k}"] for k in range(len(tails))]
+    vds = {}
+    for number, tail in enumerate(tails):
+        vds.setdefault(tail.net, []).append(1e3 * centre[f"tail{number}"])
+    least = least_vds(vds)
+    swings = {label: values["out_p"] - values["out_n"] for label, (values, _, _) in results.items()}
+    peak_labels = [reading.label for reading in stage.readings if reading.at_peak]
 
+    print(f"break_cap_p_pf = {moved[0] * 1e12:.4f}")
+    print(f"break_cap_n_pf = {moved[1] * 1e12:.4f}")
     print(f"servo_error_mv = {1e3 * servo_error:.2f}")
-    print(f"peak_swing_v = {peak_swing:.4f}")
-    for device, value in zip(devices, tails_mv):
-        print(f"vds_{device.name.lower()}_mv = {value:.1f}")
-    print(f"tail_vds_mv = {min(tails_mv):.1f}")
-    for label in ("centre", "peak"):
-        _, dm, cm = results[label]
+    print(f"input_offset_mv = {round(1e3 * centre['offset'], 3) + 0.0:.3f}")
+    print(f"peak_target_v = {target:.4f}")
+    for label in peak_labels:
+        print(f"swing_{label}_v = {swings[label]:.4f}")
+    for net, value in least.items():
+        print(f"vds_{net.lower()}_mv = {value:.1f}")
+    print(f"tail_vds_mv = {min(least.values()):.1f}")
+    for label, (_, dm, cm) in results.items():
         print(f"pm_dm_{label}_deg = {dm.phase_margin_deg:.2f}")
         print(f"pm_cm_{label}_deg = {cm.phase_margin_deg:.2f}")
         print(f"ugf_dm_{label}_mhz = {dm.crossover_hz / 1e6:.3f}")
         print(f"ugf_cm_{label}_mhz = {cm.crossover_hz / 1e6:.3f}")
-    print(f"pm_dm_deg = {min(results[label][1].phase_margin_deg for label in results):.2f}")
-    print(f"pm_cm_deg = {min(results[label][2].phase_margin_deg for label in results):.2f}")
+    worst_dm, worst_cm = worst_margins([(dm, cm) for _, dm, cm in results.values()])
+    print(f"pm_dm_deg = {worst_dm:.2f}")
+    print(f"pm_cm_deg = {worst_cm:.2f}")
 
     if servo_error > SERVO_LIMIT:
         print(f"servo left an output {1e3 * servo_error:.0f} mV from VCM", file=sys.stderr)
         return 1
-    if abs(peak_swing - TYPICAL_PEAK) > 0.05:
-        print(f"peak reading taken at {peak_swing:.3f} V, not {TYPICAL_PEAK} V", file=sys.stderr)
-        return 1
+    for label in peak_labels:
+        if abs(swings[label] - target) > PEAK_TOLERANCE:
+            print(f"{label} reading taken at {swings[label]:.3f} V, not {target:.3f} V", file=sys.stderr)
+            return 1
     return 0
 
 
@@ -276,7 +443,7 @@ def main(argv):
         return 2
     try:
         return run(argv[1])
-    except (netlist.NetlistError, margin.MarginError, OSError, KeyError, ValueError) as error:
+    except (netlist.NetlistError, margin.MarginError, OSError, KeyError, ValueError, RuntimeError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 

@@ -49,7 +49,7 @@ def test_probe_rewiring():
     # only the CMFB gate moves; the sense resistor stays on CMS
     assert probed.device("XRSP").nodes[0] == "CMS"
     assert probed.device("XMC2").nodes[1] == "VCM"
-    assert [device.name for device in stability.tail_devices(circuit)] == ["XMTAIL"]
+    assert [tail.device.name for tail in stability.tail_devices(circuit, ["TAIL"])] == ["XMTAIL"]
 
 
 def test_capacitor_on_wrong_output_fails():
@@ -83,12 +83,44 @@ def test_missing_sweep_file_fails(tmp_path):
         stability.read_run(tmp_path / "none.txt")
 
 
-def test_r21_of_another_kind_fails(monkeypatch, tmp_path):
-    second = ".subckt integrator_second INP INN\nXR21P XP INP VSS sky130_fd_pr__res_high_po_1p41 L=100 m=1\n.ends\n"
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELL + second)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert stability.main(["stability", "first"]) == 1
+SECOND = """.subckt integrator_second INP INN D2P D2N OUTP OUTN VCM IBIAS VDD VSS
+XR21P XP INP VSS sky130_fd_pr__res_high_po_0p35 L=356.44 mult=1 m=1
+XR21N INN XN VSS sky130_fd_pr__res_high_po_0p35 L=356.44 mult=1 m=1
+XRD2P XP D2P VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
+.ends
+"""
+
+
+def test_r21_length():
+    assert netlist.r21_length(SECOND) == pytest.approx(356.44)
+    assert netlist.next_stage_text(SECOND, "cells.spice").splitlines()[-1] == ".param r21_length=356.44"
+
+
+def test_r21_of_another_kind_fails():
+    with pytest.raises(netlist.NetlistError, match="not a sky130_fd_pr__res_high_po_0p35"):
+        netlist.r21_length(SECOND.replace("XR21P XP INP VSS sky130_fd_pr__res_high_po_0p35",
+                                          "XR21P XP INP VSS sky130_fd_pr__res_high_po_1p41"))
+
+
+@pytest.mark.parametrize("change,message", [
+    (("L=356.44 mult=1 m=1\nXR21N", "L=356.44 mult=1 m=2\nXR21N"), "multiplier"),
+    (("INN XN VSS sky130_fd_pr__res_high_po_0p35 L=356.44", "INN XN VSS sky130_fd_pr__res_high_po_0p35 L=356.45"),
+     "differs between the sides"),
+    (("XR21N INN XN", "XR21N INN XM"), "from INN to XN"),
+    (("L=356.44 mult=1 m=1\nXR21N", "mult=1 m=1\nXR21N"), "no length"),
+])
+def test_bad_r21_fails(change, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.r21_length(SECOND.replace(*change))
+
+
+def test_next_stage_of_the_schematic():
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "build" / "netlist" / "integrator_second.spice"
+    assert netlist.r21_length(path.read_text()) == pytest.approx(356.44)
+
+
+def test_next_stage_command_fails_on_a_missing_file(tmp_path, capsys):
+    assert netlist.main(["netlist", "next-stage", str(tmp_path / "none.spice")]) == 1
+    assert netlist.main(["netlist", "next-stage"]) == 2

@@ -31,3 +31,27 @@ sentinel is now -10 V and the test is below -1 V.
 
 ``.tran 0.5n {tstop}`` was rejected ("TSTOP is invalid"), so the stop time of
 62.9 us is written out in the deck.
+
+4. Comparator held evaluating rests at its balanced point
+---------------------------------------------------------
+
+The stability bench of integrator_second with the comparator clock held high
+found an operating point with OP and OM both near 0.85 V, even with 0.39 V of
+differential input. That is the latch's unstable balanced point, which the
+solver reaches from a symmetric start and no conversion holds. A nodeset now
+puts OP at the supply and OM at ground, the decision that a positive input
+makes, and the bench stops unless OP sits more than 1 V above OM after the
+operating point.
+
+5. Stability bench fed OTA1's outputs from its input source
+-----------------------------------------------------------
+
+The DC servo of the stability and noise benches was an inductor from each
+output to the opposite input pin, while a 1 kOhm source held the pins at VCM.
+The CMFB leaves the outputs 9 to 14 mV below VCM, so 9 to 14 uA flowed from the
+source into each output, and OTA1's output PMOS carried 6.5 uA instead of the
+20.7 uA of its sink at ss_cold. The margins read on the schematic and on a flat
+copy differed by 20 degrees because of a 1 mV change in that error. The servo
+now moves the two input sources apart by half the differential output,
+filtered far below 0.1 Hz, so the CMFB alone sets the output common mode and
+the outputs carry no bench current.

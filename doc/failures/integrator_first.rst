@@ -66,3 +66,16 @@ halves at 1.31 V.
 
 A small strongly inverted CMFB pair (1/2) needed too much gate voltage and left
 its tail 116 mV. A 4/1 low-Vt pair gives 239 mV.
+
+8. Differential margin of 34 degrees at ss_cold
+-----------------------------------------------
+
+With the output stage at its real current (Bench failures, section 5) the
+differential loop crosses at 90 MHz with 34 degrees at ss_cold, 60 MHz with 70
+degrees at tt and 77 MHz with 62 degrees at ff_cold. At ss_cold the output
+PMOS has a gm of 409 uS (1/gm of 2.4 kOhm) against a nulling resistor of
+8.5 kOhm, so the zero of the 2.4 pF Miller capacitor sits near 11 MHz and
+lifts the crossover. The compensation of section 5 was tuned while the bench
+starved that PMOS to a third of its current, when 1/gm was near 7 kOhm. It is
+not fixed yet. The nulling resistor and the Miller capacitor must be chosen
+again with the output stage at 20 uA.
