@@ -5,9 +5,11 @@
 CELLS    := integrator_first integrator_second comparator feedback_dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist test sizing sweep tone run-tt signoff clean
+.PHONY: all netlist layout layout-png test sizing sweep tone run-tt signoff clean
 
 all: netlist
 
@@ -23,6 +25,18 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# the script deletes its old views first, so a failed run leaves no GDS
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_first.tcl </dev/null
+	@test -s build/layout/integrator_first.gds || { echo "Magic wrote no integrator_first.gds"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/integrator_first.gds doc/layout_integrator_first.png
 
 # ------------------------------------------------------------------------------
 # Loop and sizing

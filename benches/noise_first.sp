@@ -4,19 +4,16 @@
 * ------------------------------------------------------------------------------
 * The DAC inputs sit at VCM, their mean level at zero input. An inductor from
 * each output back to the input pin closes a DC servo far below 10 Hz, so the
-* outputs rest near VCM.
+* outputs rest near VCM. The bias block's 10 uA sink is a bench current sink
+* with 10 Mohm beside it.
 
-.param r21=526.27k
-
-xdut  inp inn d1p d1n outp outn cm ib1 vdd 0 integrator_first
-xbias ib ib1 ib2 0 bias
+xdut  inp inn d1p d1n outp outn cm ib vdd 0 integrator_first
 
 vsupply vdd 0 {vdd}
 vcm     cm_src 0 0.9
 rcm     cm_src cm 100 noisy=0
-ibias   0 ib 10u
+ibias   ib 0 10u
 rbias   ib 0 10meg noisy=0
-vsink   ib2 0 0.9
 
 * differential input, 1 kohm per side, noiseless
 vdiff   diff 0 dc 0 ac 1
@@ -33,9 +30,9 @@ rd1n    cm_src d1n 1k noisy=0
 lservop outn inp 1meg
 lservon outp inn 1meg
 
-* next stage: R21 into a virtual ground
-rloadp  outp cm_src {r21} noisy=0
-rloadn  outn cm_src {r21} noisy=0
+* next stage: the drawn R21 into a virtual ground
+xrloadp outp cm_src 0 sky130_fd_pr__res_high_po_0p35 L=356.44 mult=1 m=1
+xrloadn outn cm_src 0 sky130_fd_pr__res_high_po_0p35 L=356.44 mult=1 m=1
 cloadp  outp 0 50f
 cloadn  outn 0 50f
 

@@ -253,24 +253,3 @@ C {lab_pin.sym} 1580 1400 0 0 {name=l110 lab=CMD}
 C {lab_pin.sym} 1620 1430 0 1 {name=l111 lab=CMD}
 C {lab_pin.sym} 1620 1400 0 1 {name=l112 lab=VDD}
 T {diodes, 1:1 into MLC} 1400 1470 0 0 0.2 0.2 {}
-
-T {---- wire loads ------------------------------------------------------} 160 1620 0 0 0.25 0.25 {}
-C {capa.sym} 200 1700 0 0 {name=CWXP m=1 value=20f}
-C {lab_pin.sym} 200 1670 0 0 {name=l113 lab=XP}
-C {lab_pin.sym} 200 1730 0 0 {name=l114 lab=VSS}
-C {capa.sym} 400 1700 0 0 {name=CWXN m=1 value=20f}
-C {lab_pin.sym} 400 1670 0 0 {name=l115 lab=XN}
-C {lab_pin.sym} 400 1730 0 0 {name=l116 lab=VSS}
-C {capa.sym} 600 1700 0 0 {name=CWAP m=1 value=10f}
-C {lab_pin.sym} 600 1670 0 0 {name=l117 lab=AP}
-C {lab_pin.sym} 600 1730 0 0 {name=l118 lab=VSS}
-C {capa.sym} 800 1700 0 0 {name=CWAN m=1 value=10f}
-C {lab_pin.sym} 800 1670 0 0 {name=l119 lab=AN}
-C {lab_pin.sym} 800 1730 0 0 {name=l120 lab=VSS}
-C {capa.sym} 1000 1700 0 0 {name=CWOP m=1 value=30f}
-C {lab_pin.sym} 1000 1670 0 0 {name=l121 lab=OUTP}
-C {lab_pin.sym} 1000 1730 0 0 {name=l122 lab=VSS}
-C {capa.sym} 1200 1700 0 0 {name=CWON m=1 value=30f}
-C {lab_pin.sym} 1200 1670 0 0 {name=l123 lab=OUTN}
-C {lab_pin.sym} 1200 1730 0 0 {name=l124 lab=VSS}
-T {wire} 200 1770 0 0 0.2 0.2 {}
