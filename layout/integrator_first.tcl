@@ -86,7 +86,7 @@ proc vline {layer x y1 y2 width} {
 }
 
 proc mark {net layer x y {port 0}} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    rect_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c $layer
     if {$port} {
         port make $port
@@ -112,7 +112,7 @@ proc place {name cell parameters x y} {
 # Taps
 # ------------------------------------------------------------------------------
 
-# diffusion box of a tap strip; metal1 covers it and reaches `wide` across
+# tap strip over a diffusion box, its metal1 at least `wide` across
 proc tap {type x1 y1 x2 y2 {wide 0}} {
     if {$type eq "p"} {
         set diffusion psubstratepdiff
@@ -124,19 +124,20 @@ proc tap {type x1 y1 x2 y2 {wide 0}} {
     rect $diffusion $x1 $y1 $x2 $y2
     set xm [expr {($x1 + $x2) / 2.0}]
     set ym [expr {($y1 + $y2) / 2.0}]
+    set half [expr {max(0.3, $wide / 2.0)}]
     if {abs($x2 - $x1) >= abs($y2 - $y1)} {
-        set c [list [expr {$x1 + 0.3}] [expr {$ym - 0.085}] [expr {$x2 - 0.3}] [expr {$ym + 0.085}]]
-        set l [list [expr {$x1 + 0.22}] [expr {$ym - 0.085}] [expr {$x2 - 0.22}] [expr {$ym + 0.085}]]
-        set m [list $x1 [expr {$ym - max(0.3, $wide / 2.0)}] $x2 [expr {$ym + max(0.3, $wide / 2.0)}]]
+        set cuts  [list [expr {$x1 + 0.3}] [expr {$ym - 0.085}] [expr {$x2 - 0.3}] [expr {$ym + 0.085}]]
+        set local [list [expr {$x1 + 0.22}] [expr {$ym - 0.085}] [expr {$x2 - 0.22}] [expr {$ym + 0.085}]]
+        set metal [list $x1 [expr {$ym - $half}] $x2 [expr {$ym + $half}]]
     } else {
-        set c [list [expr {$xm - 0.085}] [expr {$y1 + 0.3}] [expr {$xm + 0.085}] [expr {$y2 - 0.3}]]
-        set l [list [expr {$xm - 0.085}] [expr {$y1 + 0.22}] [expr {$xm + 0.085}] [expr {$y2 - 0.22}]]
-        set m [list [expr {$xm - max(0.3, $wide / 2.0)}] $y1 [expr {$xm + max(0.3, $wide / 2.0)}] $y2]
+        set cuts  [list [expr {$xm - 0.085}] [expr {$y1 + 0.3}] [expr {$xm + 0.085}] [expr {$y2 - 0.3}]]
+        set local [list [expr {$xm - 0.085}] [expr {$y1 + 0.22}] [expr {$xm + 0.085}] [expr {$y2 - 0.22}]]
+        set metal [list [expr {$xm - $half}] $y1 [expr {$xm + $half}] $y2]
     }
-    rect $contact {*}$c
-    rect locali {*}$l
-    rect viali {*}$c
-    rect metal1 {*}$m
+    rect $contact {*}$cuts
+    rect locali {*}$local
+    rect viali {*}$cuts
+    rect metal1 {*}$metal
 }
 
 # ------------------------------------------------------------------------------
@@ -275,7 +276,18 @@ proc draw_trunks {} {
 # Bands from the bottom: NMOS rows in a p-tap ring over the VSS rail, then PMOS
 # rows in one n-well with an n-tap ring under the VDD rail. Each entry is
 # {band width, kind, source/drain slots, gate slots, rows}, a row being
-# {name model w l x strips gates}.
+# {name model w l x strips gates}. The rows hold:
+#
+#   MSINK     M7 and M8, ABBA twice
+#   MMIRROR   MTAIL, MTAILCM and MB3 about the centre
+#   MPAIR     M1 and M2, ABBA twice
+#   MCMFB     MC1 and MC2
+#   MCMLEFT   MLC1 and MC3
+#   MCMRIGHT  MC4 and MLC2
+#   MBIAS1    MB1
+#   MBIAS2    MB2
+#   MLOAD     ML1 and ML2, ABBAAB
+#   MDRIVE    M5 and M6, ABBA twice
 
 set ring 24.4
 set left  [expr {-$ring - 0.5}]
@@ -283,11 +295,11 @@ set right [expr {$ring + 0.5}]
 
 set nbands {
     {10 n {VSS OUTP OUTN} {VBN} {
-        {MOUT nfet_01v8 10 2 0
+        {MSINK nfet_01v8 10 2 0
             {VSS VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS VSS}
             {- VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN -}}}}
     {10 n {VSS TAIL TAILC VBN} {VBN} {
-        {MTAILS nfet_01v8 10 2 0
+        {MMIRROR nfet_01v8 10 2 0
             {VSS VSS TAIL VSS TAIL VSS TAILC VSS TAIL VSS VBN VSS TAIL VSS TAILC VSS TAIL VSS TAIL VSS VSS}
             {- VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN -}}}}
     {10 n {AP TAIL AN} {XP XN} {
@@ -320,13 +332,13 @@ set pbands {
             {AP AP VDD AN VDD AP VDD AN AN}
             {- IBIAS IBIAS IBIAS IBIAS IBIAS IBIAS -}}}}
     {12 p {OUTP VDD OUTN} {AP AN} {
-        {MOUT2 pfet_01v8 12 0.8 0
+        {MDRIVE pfet_01v8 12 0.8 0
             {VDD VDD OUTP VDD OUTN VDD OUTN VDD OUTP VDD OUTP VDD OUTN VDD OUTN VDD OUTP VDD VDD}
             {- AP AP AN AN AN AN AP AP AP AP AN AN AN AN AP AP -}}}}
 }
 
-# band height above its lower tap strip, and the row centre
-proc band_rows {bands type y0} {
+# bands stacked over a tap strip at y0; returns every tap strip's centre
+proc band_rows {bands y0} {
     set y $y0
     set taps [list $y]
     foreach band $bands {
@@ -346,7 +358,7 @@ proc band_rows {bands type y0} {
 
 # NMOS
 set vss_y 0.0
-set ntaps [band_rows $nbands n $vss_y]
+set ntaps [band_rows $nbands $vss_y]
 foreach ty $ntaps {
     tap p $left [expr {$ty - 0.3}] $right [expr {$ty + 0.3}] 0.8
 }
@@ -357,7 +369,7 @@ foreach x [list [expr {-$ring}] $ring] {
 
 # PMOS
 set pbottom [expr {$ntop + 0.3 + 0.8 + 0.6}]
-set ptaps [band_rows $pbands p $pbottom]
+set ptaps [band_rows $pbands $pbottom]
 foreach ty $ptaps {
     tap n $left [expr {$ty - 0.3}] $right [expr {$ty + 0.3}] 0.8
 }
@@ -377,19 +389,21 @@ foreach net {VSS VDD} {
     }
 }
 
-puts "stack: NMOS 0 to $ntop, PMOS $pbottom to $ptop"
-
 # ------------------------------------------------------------------------------
 # Trunks beside the rings
 # ------------------------------------------------------------------------------
 
 set left_nets  {TAIL TAILC VBN CMC CMD VCM IBIAS CMS OUTP OUTN XP XN}
 set right_nets {AP AN OUTP OUTN XP XN CMS}
-foreach net $left_nets k [lsort -integer [lmap n $left_nets {incr kl}]] {
+set k 1
+foreach net $left_nets {
     trunk left $net [expr {-$ring - 0.5 - $k}]
+    incr k
 }
-foreach net $right_nets k [lsort -integer [lmap n $right_nets {incr kr}]] {
+set k 1
+foreach net $right_nets {
     trunk right $net [expr {$ring + 0.5 + $k}]
+    incr k
 }
 foreach net $left_nets { tracks_to left $net }
 foreach net $right_nets { tracks_to right $net }
@@ -488,17 +502,18 @@ proc gather {points x} {
     return $y
 }
 
+# RIN holds RINP, RINN, RD1P and RD1N as A to D, eight 45.03 um units each.
+# RS, right-aligned under it, holds RSP and RSN as E and F, twelve 44.75 um
+# units each.
 set rin_x0  -69.39
-set rin_l   45.03
-set rs_l    44.75
-set rs_x0   [expr {-69.39 + 8 * $rpitch}]
-set rs_y    29.6
 set rin_y   89.0
+set rs_x0   [expr {$rin_x0 + 8 * $rpitch}]
+set rs_y    29.6
 
-set rin_ends [res_row RIN $rin_l $rin_x0 $rin_y [string repeat ABCDDCBA 4] \
+set rin_ends [res_row RIN 45.03 $rin_x0 $rin_y [string repeat ABCDDCBA 4] \
     {A {VINP XP} B {VINN XN} C {D1P XP} D {D1N XN}} \
     {VINP 0 XP 0 VINN 1 XN 1 D1P 2 D1N 3}]
-set rs_ends [res_row RS $rs_l $rs_x0 $rs_y [string repeat EFFE 6] \
+set rs_ends [res_row RS 44.75 $rs_x0 $rs_y [string repeat EFFE 6] \
     {E {OUTP CMS} F {OUTN CMS}} \
     {CMS 0 OUTP 1 OUTN 2}]
 
@@ -518,11 +533,9 @@ foreach net {VINP VINN D1P D1N} {
 
 # dummies down to the VSS rail
 set rin_last [expr {$rin_x0 + 33 * $rpitch}]
-set rs_first $rs_x0
-vline metal1 $rin_x0 [expr {$vss_y}] [expr {$rin_y}] 0.25
-vline metal1 $rin_last [expr {$rs_y}] [expr {$rin_y}] 0.25
-vline metal1 $rs_first [expr {$vss_y}] [expr {$rs_y}] 0.25
-vline metal1 $rin_last [expr {$vss_y}] [expr {$rs_y}] 0.25
+vline metal1 $rin_x0 $vss_y $rin_y 0.25
+vline metal1 $rs_x0 $vss_y $rs_y 0.25
+vline metal1 $rin_last $vss_y $rin_y 0.25
 
 # ------------------------------------------------------------------------------
 # Capacitor column
@@ -542,15 +555,17 @@ set escape   [expr {$column_x - 1.5}]
 # ------------------------------------------------------------------------------
 #
 # Four generator columns of four 11.7 um units, C1P in the outer two and C1N in
-# the inner two. A column has its top plates joined on metal4 up to both of its
-# ends, and its bottom plate on a metal4 strip along its right side. Top plates
-# (XP, XN) come out above, bottom plates (OUTN, OUTP) below.
+# the inner two, between two dummy columns. A column has its top plates joined
+# on metal4 up to both of its ends, and its bottom plate on a metal4 strip
+# along its right side. Top plates (XP, XN) come out above, bottom plates
+# (OUTN, OUTP) below. A dummy has its top plate bridged to its strip at the top
+# and its bottom plate taken down to the VSS rail on metal2.
 
 set c1_step 15.06
 set c1_x0   [expr {$column_x + 6.78}]
 set c1_y    26.7
 set c1_edge 26.6
-set c1_cols {{C1PA XP OUTN} {C1NA XN OUTP} {C1NB XN OUTP} {C1PB XP OUTN}}
+set c1_cols {{C1DL VSS VSS} {C1PA XP OUTN} {C1NA XN OUTP} {C1NB XN OUTP} {C1PB XP OUTN} {C1DR VSS VSS}}
 
 set top_edge    [expr {$c1_y + $c1_edge}]
 set bottom_edge [expr {$c1_y - $c1_edge}]
@@ -567,19 +582,30 @@ foreach spec $c1_cols {
         {w 11.7 l 11.7 nx 1 ny 4 tconnect 1 bconnect 1} $x $c1_y
     set plate [expr {$x - 0.73}]
     set strip [expr {$x + 6.52}]
-    if {$top eq "XN"} {
-        vline metal4 $plate $top_edge $top_near 0.52
-        via4 $plate $top_near
-        vline metal4 $strip [expr {$bottom_near - 0.2}] $bottom_edge 0.52
-        via3 $strip $bottom_near
-    } else {
-        vline metal4 $plate $top_edge [expr {$top_far + 0.2}] 0.52
-        vline metal4 $strip [expr {$bottom_far - 0.2}] $bottom_edge 0.52
+    switch $top {
+        XN {
+            vline metal4 $plate $top_edge $top_near 0.52
+            via4 $plate $top_near
+            vline metal4 $strip [expr {$bottom_near - 0.2}] $bottom_edge 0.52
+            via3 $strip $bottom_near
+            set inner $x
+        }
+        XP {
+            vline metal4 $plate $top_edge [expr {$top_far + 0.2}] 0.52
+            vline metal4 $strip [expr {$bottom_far - 0.2}] $bottom_edge 0.52
+            set last $x
+        }
+        VSS {
+            rect metal4 [expr {$plate - 0.26}] [expr {$top_edge - 0.3}] [expr {$strip + 0.26}] $top_edge
+            set tie_x [expr {$x + 5.52}]
+            set tie_y [expr {$c1_y - 24.0}]
+            via2 $tie_x $tie_y
+            vline metal2 $tie_x [expr {$vss_y - 0.2}] $tie_y 0.4
+        }
     }
     incr column
 }
-set last [expr {$c1_x0 + 3 * $c1_step}]
-set inner [expr {$c1_x0 + 2 * $c1_step}]
+set c1_east [expr {$c1_x0 + ([llength $c1_cols] - 1) * $c1_step + 6.78}]
 hline metal5 [expr {$escape - 0.8}] [expr {$inner - 0.73 + 0.8}] $top_near 1.6
 via4 $escape $top_near
 m4_to right XN $escape $top_near
@@ -738,7 +764,7 @@ vline metal1 $rzn $an_y $rz_bottom 0.25
 m4_to right AN [up14 $rzn $an_y] $an_y
 
 # dummies down to the VSS rail along the east edge
-set east [expr {$rz_x0 + 3 * $rpitch + 2.6}]
+set east [expr {max($rz_x0 + 3 * $rpitch + 2.6, $c1_east + 1.0)}]
 foreach unit {0 3} {
     set x [expr {$rz_x0 + $unit * $rpitch}]
     vline metal1 $x [expr {$rz_bottom - 1.0}] [expr {$rz_top + 1.0}] 0.25
@@ -751,6 +777,7 @@ via1 $rz_x0 $tie
 via1 $strap $tie
 hline metal2 $rz_x0 $strap $tie 0.4
 
+# VSS rail
 foreach layer {metal1 metal2} {
     rect $layer $west [expr {$vss_y - 2.6}] $east [expr {$vss_y + 0.4}]
 }

@@ -66,3 +66,49 @@ halves at 1.31 V.
 
 A small strongly inverted CMFB pair (1/2) needed too much gate voltage and left
 its tail 116 mV. A 4/1 low-Vt pair gives 239 mV.
+
+The notes from here on were met while the cell was drawn in Magic, in DRC and
+LVS runs on the drawn cell and in the noise row on its extracted netlist.
+
+.. figure:: ../layout_integrator_first.png
+   :width: 100%
+
+   Layout of integrator_first as drawn by its Magic script. The picture is
+   generated from the GDS by doc/layout_png.py (``make layout-png``) and
+   committed together with that script.
+
+8. Ideal wire loads refused by LVS
+----------------------------------
+
+LVS stopped at once because the schematic held six ideal capacitors (CWXP,
+CWXN, CWAP, CWAN, CWOP, CWON), the estimated wire loads, which cannot be drawn.
+They were removed from the schematic. The extracted netlist now carries the
+real wiring, about 150 fF on each summing node against the 20 fF estimated.
+
+9. C1 columns placed off their grid
+-----------------------------------
+
+Magic's full-rule DRC found vias overlapping a subcell and a metal5 line
+across a C1 top plate. The script placed each generator cell by moving its
+bounding box, which ``select bbox`` gives in internal units of 5 nm, while
+``box values`` without a unit reads lambda (10 nm). Cells whose lower-left
+corner sat at the placement point, the transistors among them, still landed
+right, but the arrayed capacitor columns landed tens of micrometres off. The
+bounding box is now converted to micrometres before the move.
+
+10. Lone metal3 pad at a Miller capacitor
+-----------------------------------------
+
+DRC reported a metal3 minimum-area error at the via of one Miller unit. The
+metal3 line that joins the bottom plates of one half started at the OUTN trunk,
+and the westmost unit lay beyond it, so that unit's via pad stood alone. The
+line now spans from the westmost unit or trunk to the eastmost.
+
+11. First-stage outputs shorted to VSS through resistor dummies
+---------------------------------------------------------------
+
+LVS found four nets missing and VSS holding MIM top plates and transistor
+gates, and the noise row read 1.6e7 to 2.1e8 uVrms. The metal1 lines that tied both
+dummies of the RZ row to the VSS strap crossed the metal1 end stubs of RZP and
+RZN, shorting ZP, ZN, AP and AN to VSS. The east dummy is now tied on metal1
+and the west one over metal2.
