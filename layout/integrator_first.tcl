@@ -294,7 +294,7 @@ set left  [expr {-$ring - 0.5}]
 set right [expr {$ring + 0.5}]
 
 set nbands {
-    {10 n {VSS OUTP OUTN} {VBN} {
+    {10 n {OUTP VSS OUTN} {VBN} {
         {MSINK nfet_01v8 10 2 0
             {VSS VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS VSS}
             {- VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN -}}}}
