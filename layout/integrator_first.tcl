@@ -93,7 +93,7 @@ proc mark {net layer x y {port 0}} {
     }
 }
 
-# Generator cells are centred on their origin; place one with its origin at (x, y)
+# generator cell with its origin, the centre of its bounding box, at (x, y)
 proc place {name cell parameters x y} {
     box values 0 0 0 0
     magic::gencell $cell $name {*}$parameters
@@ -227,7 +227,7 @@ proc mos {name model w l x y strips gates sdslots gslots bandw} {
 # ------------------------------------------------------------------------------
 #
 # Vertical metal3 trunks run beside the transistor rings. Every track of a net
-# is carried out to its trunk on metal2; passives reach a trunk on metal4.
+# is carried out to its trunk on metal2, and passives reach a trunk on metal4.
 
 array set TRUNK {}
 array set REACH {}
@@ -337,7 +337,7 @@ set pbands {
             {- AP AP AN AN AN AN AP AP AP AP AN AN AN AN AP AP -}}}}
 }
 
-# bands stacked over a tap strip at y0; returns every tap strip's centre
+# bands stacked over a tap strip at y0, returning every tap strip's centre
 proc band_rows {bands y0} {
     set y $y0
     set taps [list $y]
