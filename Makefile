@@ -5,11 +5,13 @@
 CELLS    := integrator_first integrator_second comparator feedback_dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist test sizing sweep tone crossings mismatch run-tt signoff clean
+.PHONY: all netlist layout layout-png test sizing sweep tone crossings mismatch run-tt signoff clean
 
-all: netlist
+all: netlist layout
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -28,6 +30,18 @@ build/netlist/%.spice: cells/%.sch
 build/netlist/next_stage.spice: build/netlist/integrator_second.spice telemetry/netlist.py
 	$(PYTHON) -m telemetry.netlist next-stage $< > $@.partial || { rm -f $@.partial; exit 1; }
 	mv $@.partial $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# the script deletes its old views first, so a failed run leaves no GDS
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_first.tcl </dev/null
+	@test -s build/layout/integrator_first.gds || { echo "Magic wrote no integrator_first.gds"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/integrator_first.gds doc/layout_integrator_first.png
 
 # ------------------------------------------------------------------------------
 # Loop and sizing
