@@ -25,7 +25,7 @@ from . import capacitance, loop, margin, netlist, sizing
 
 SERVO_LIMIT = 0.05                # V, each output from VCM
 PEAK_TOLERANCE = 0.05             # V, differential output from its target
-CAPACITANCE_TOLERANCE = 0.01      # moved capacitance against the schematic's
+CAPACITANCE_TOLERANCE = 0.01      # moved MIM units against the schematic's
 SCHEMATIC = os.path.join("build", "netlist", "{cell}.spice")
 NEXT_STAGE = os.path.join("build", "netlist", "next_stage.spice")
 
@@ -178,28 +178,38 @@ def schematic_capacitance(cell):
 def feedback_moves(circuit):
     """Node changes that take every element across the differential break to its probe node.
 
-    Returns the changes and the capacitance moved on each side.
+    Returns the changes, and the MIM and wiring capacitance moved on each side.
     """
     changes = {}
-    moved = []
+    units = []
+    wiring = []
     for (summing, output), probe in zip(capacitance.INTEGRATING[circuit.name.lower()], BREAKS):
         devices = netlist.between(circuit.devices, summing, [output])
         if not devices:
             raise netlist.NetlistError(f"nothing joins {'/'.join(summing)} and {output} in {circuit.name}: "
                                        f"the integrating capacitance must run from its summing node to {output}")
-        total = 0.0
+        unit_total = wiring_total = 0.0
         for device in devices:
-            total += capacitance.element_capacitance(device)
+            value = capacitance.element_capacitance(device)
+            if capacitance.is_mim(device):
+                unit_total += value
+            else:
+                wiring_total += value
             changes[device.name] = {node: probe for node in device.nodes if netlist.on_net(node, output)}
-        moved.append(total)
-    return changes, moved
+        units.append(unit_total)
+        wiring.append(wiring_total)
+    return changes, units, wiring
 
 
+# Magic adds the fringe of every MIM edge as a wiring capacitor across the
+# break, about 5 % of C1, which the kit's area model leaves out. It moves with
+# the units, and the units alone are held to the schematic, so that a unit left
+# behind is still caught.
 def check_moved(cell, moved, reference):
     for probe, value, expected in zip(BREAKS, moved, reference):
         if abs(value / expected - 1) > CAPACITANCE_TOLERANCE:
             raise netlist.NetlistError(
-                f"half-broken loop in {cell}: {value * 1e12:.4f} pF moved to {probe} against "
+                f"half-broken loop in {cell}: {value * 1e12:.4f} pF of MIM units moved to {probe} against "
                 f"{expected * 1e12:.4f} pF of integrating capacitance in the schematic")
 
 
@@ -210,8 +220,8 @@ def prepared_netlist(text, stage, reference=None):
     the integrating capacitance of each side, by default the schematic's.
     """
     circuit = netlist.subcircuit(text, stage.cell)
-    changes, moved = feedback_moves(circuit)
-    check_moved(stage.cell, moved, schematic_capacitance(stage.cell) if reference is None else reference)
+    changes, units, _ = feedback_moves(circuit)
+    check_moved(stage.cell, units, schematic_capacitance(stage.cell) if reference is None else reference)
 
     gates = circuit.gates_on("CMS")
     if not gates:
@@ -371,7 +381,7 @@ def run(which):
         text = handle.read()
 
     prepared, circuit = prepared_netlist(text, stage)
-    _, moved = feedback_moves(circuit)
+    _, units, wiring = feedback_moves(circuit)
     cells = os.path.join(folder, "probed_cells.spice")
     with open(cells, "w") as handle:
         handle.write(prepared)
@@ -408,8 +418,10 @@ def run(which):
     swings = {label: values["out_p"] - values["out_n"] for label, (values, _, _) in results.items()}
     peak_labels = [reading.label for reading in stage.readings if reading.at_peak]
 
-    print(f"break_cap_p_pf = {moved[0] * 1e12:.4f}")
-    print(f"break_cap_n_pf = {moved[1] * 1e12:.4f}")
+    print(f"break_cap_p_pf = {units[0] * 1e12:.4f}")
+    print(f"break_cap_n_pf = {units[1] * 1e12:.4f}")
+    print(f"break_wiring_p_ff = {wiring[0] * 1e15:.2f}")
+    print(f"break_wiring_n_ff = {wiring[1] * 1e15:.2f}")
     print(f"servo_error_mv = {1e3 * servo_error:.2f}")
     print(f"input_offset_mv = {round(1e3 * centre['offset'], 3) + 0.0:.3f}")
     print(f"peak_target_v = {target:.4f}")

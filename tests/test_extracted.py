@@ -60,10 +60,10 @@ def test_flat_netlist_probe_ports_and_sense_gate():
     assert not probed.gates_on("CMS")
 
 
-def test_moved_capacitance_includes_wiring():
-    _, moved = stability.feedback_moves(netlist.subcircuit(FLAT, "integrator_first"))
-    assert moved[0] == pytest.approx(C1 + 1.18e-15, rel=2e-4)
-    assert moved[1] == pytest.approx(C1 + 1.21e-15, rel=2e-4)
+def test_moved_capacitance_holds_units_and_wiring_apart():
+    _, units, wiring = stability.feedback_moves(netlist.subcircuit(FLAT, "integrator_first"))
+    assert units == pytest.approx([C1, C1], rel=2e-4)
+    assert wiring == pytest.approx([1.18e-15, 1.21e-15], rel=1e-6)
 
 
 def test_flat_netlist_tails_by_drain_net():
@@ -99,15 +99,11 @@ def test_unit_left_out_of_the_move_is_refused(side):
         prepared(text)
 
 
-@pytest.mark.parametrize("wiring,passes", [("20f", True), ("30f", False)])
-def test_wiring_across_the_break_within_one_percent(wiring, passes):
+def test_wiring_across_the_break_moves_whatever_its_size():
     for old in ("C2 XP OUTN 1.18f", "C3 OUTP XN 1.21f"):
-        text = FLAT.replace(old, old.rsplit(" ", 1)[0] + " " + wiring)
-        if passes:
-            prepared(text)
-        else:
-            with pytest.raises(netlist.NetlistError, match="half-broken loop"):
-                prepared(text)
+        text = FLAT.replace(old, old.rsplit(" ", 1)[0] + " 110f")
+        moved = prepared(text).device(old.split()[0])
+        assert "OUTN" not in moved.nodes and "OUTP" not in moved.nodes
 
 
 @pytest.mark.parametrize("reference", [[C1 * 1.02, C1], [C1, C1 * 0.98]])
@@ -124,12 +120,13 @@ def test_transistor_across_the_break_is_refused():
 
 def test_second_stage_moves_from_the_zero_resistor_node():
     circuit = netlist.subcircuit(SCHEMATIC_SECOND.replace("CW1 XP VSS 5f", "CW1 XP OUTN 5f"), "integrator_second")
-    changes, moved = stability.feedback_moves(circuit)
+    changes, units, wiring = stability.feedback_moves(circuit)
     assert changes["XC2P"] == {"OUTN": "BRKP"}
     assert changes["XC2N"] == {"OUTP": "BRKN"}
     assert changes["CW1"] == {"OUTN": "BRKP"}
     assert "XCCP" not in changes and "XCSP" not in changes
-    assert moved == pytest.approx([C2 + 5e-15, C2], rel=1e-4)
+    assert units == pytest.approx([C2, C2], rel=1e-4)
+    assert wiring == pytest.approx([5e-15, 0.0], abs=1e-20)
 
 
 # ------------------------------------------------------------------------------
