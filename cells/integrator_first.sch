@@ -184,15 +184,17 @@ C {lab_pin.sym} 780 1100 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 820 1130 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 1100 0 1 {name=l76 lab=VSS}
 T {sink 20 uA} 600 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1100 0 0 {name=RZP L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1100 0 0 {name=RZP L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1070 0 0 {name=l77 lab=AP}
 C {lab_pin.sym} 1000 1130 0 0 {name=l78 lab=ZP}
 C {lab_pin.sym} 980 1100 0 0 {name=l79 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1100 0 0 {name=RZN L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1100 0 0 {name=RZN L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l80 lab=AN}
 C {lab_pin.sym} 1200 1130 0 0 {name=l81 lab=ZN}
 C {lab_pin.sym} 1180 1100 0 0 {name=l82 lab=VSS}
-T {nulling 7.4 kOhm, zero near the second pole} 1000 1170 0 0 0.2 0.2 {}
+T {nulling 4.5 kOhm, near 1/gm of M5. From
+about 6 kOhm the zero falls below the crossover
+at ss_cold and lifts it past 50 MHz.} 1000 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1100 0 0 {name=CCP model=cap_mim_m3_1 W=20 L=20 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1400 1070 0 0 {name=l83 lab=ZP}
 C {lab_pin.sym} 1400 1130 0 0 {name=l84 lab=OUTP}

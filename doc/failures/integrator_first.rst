@@ -52,14 +52,15 @@ injection at the same point reads 66 degrees, because the OTA's output
 impedance is not small against the capacitor branch near crossover. The Miller
 capacitor was raised to 2.4 pF and the nulling resistor to 7.4 kOhm, which put
 the zero near the second pole. The margin is now 66 degrees at ss_cold and 91
-degrees at tt.
+degrees at tt. These figures were taken while the bench servo starved the
+output PMOS (Bench failures, section 5), and section 8 replaces them.
 
 6. Output swing at ss_hot
 -------------------------
 
 A strongly inverted second-stage PMOS (Vdsat about 0.22 V) halved the gain at
 0.8 to 1.1 V differential. At 96/0.8 and 20 uA in weak inversion the gain
-halves at 1.31 V.
+halves at 1.31 V. These figures were also taken with the starving bench servo.
 
 7. CMFB tail at 116 mV at ss_cold
 ---------------------------------
@@ -71,11 +72,66 @@ its tail 116 mV. A 4/1 low-Vt pair gives 239 mV.
 -----------------------------------------------
 
 With the output stage at its real current (Bench failures, section 5) the
-differential loop crosses at 90 MHz with 34 degrees at ss_cold, 60 MHz with 70
+differential loop crossed at 90 MHz with 34 degrees at ss_cold, 60 MHz with 70
 degrees at tt and 77 MHz with 62 degrees at ff_cold. At ss_cold the output
 PMOS has a gm of 409 uS (1/gm of 2.4 kOhm) against a nulling resistor of
 8.5 kOhm, so the zero of the 2.4 pF Miller capacitor sits near 11 MHz and
 lifts the crossover. The compensation of section 5 was tuned while the bench
-starved that PMOS to a third of its current, when 1/gm was near 7 kOhm. It is
-not fixed yet. The nulling resistor and the Miller capacitor must be chosen
-again with the output stage at 20 uA.
+starved that PMOS to a third of its current, when 1/gm was near 7 kOhm.
+
+Above the zero the loop gain flattens at about the feedback factor times
+gm1 (Rz - 1/gm6), with gm1 of the input pair and gm6 of the output PMOS. At
+ss_cold this is 0.9 x 315 uS x 6.1 kOhm, or 1.7, so the loop no longer crosses
+on the Miller slope but where the higher poles pull the gain down. The
+resistor must stay close enough to 1/gm6 that this level is well below unity
+at every corner.
+
+The candidates below were run on the centre reading of the stability bench.
+The table gives the differential margin in degrees with the crossover in MHz in
+parentheses. The Miller capacitor has MF units of 0.8 pF.
+
+=====  =======  ==  ==========  ==========  ==========  ==========  ==========
+RZ L   Rz, tt   MF  tt          ss_cold     ss_hot      ff_hot      ff_cold
+(um)   (kOhm)
+=====  =======  ==  ==========  ==========  ==========  ==========  ==========
+7      7.93     3   70 (61)     34 (90)     81 (46)     106 (20)    62 (77)
+6      6.94     3   108 (31)    50 (81)     113 (20)    99 (16)     101 (44)
+5      5.95     3   105 (19)    84 (58)     106 (14)    91 (15)     104 (26)
+4      4.95     3   95 (16)     111 (22)    95 (12)     82 (14)     95 (21)
+3.5    4.45     3   90 (15)     105 (19)    90 (12)     77 (14)     90 (20)
+3      3.95     3   84 (15)     98 (17)     84 (11)     73 (14)     85 (19)
+2.5    3.46     3   78 (14)     91 (16)     78 (11)     68 (14)     79 (19)
+3.5    4.45     2   79 (22)     92 (27)     80 (17)     67 (20)     78 (29)
+3.5    4.45     4   95 (12)     111 (14)    95 (9)      83 (10)     96 (15)
+=====  =======  ==  ==========  ==========  ==========  ==========  ==========
+
+From 6 kOhm the ss_cold crossover leaves the Miller slope. Shorter resistors
+lose margin at ff_hot, where 1/gm6 is 3.6 kOhm and the zero moves up and then
+into the right half plane as the resistor approaches it. Two units of Miller
+capacitance give crossovers of 17 to 29 MHz and 67 degrees at ff_hot, and four
+units slow ss_hot to 8.6 MHz, below the 10.5 MHz loop bandwidth that the loop
+model assumes for OTA1. The common-mode margin stayed between 67 and 88
+degrees in every row.
+
+The nulling resistors were shortened from L = 7 um to 3.5 um, and the Miller
+capacitors and the output stage were kept. The resistor then sits 0.5 to
+2.3 kOhm above 1/gm6, and the zero lies in the left half plane above the
+crossover at every corner. The full bench gives the figures below, the worse of
+the centre and peak readings.
+
+=======  =======  =======  =========  ============  =========  ============
+Corner   Rz       1/gm6    DM margin  DM crossover  CM margin  CM crossover
+         (kOhm)   (kOhm)   (deg)      (MHz)         (deg)      (MHz)
+=======  =======  =======  =========  ============  =========  ============
+tt       4.45     2.98     89.4       15.2          75.6       2.47
+ss_cold  4.78     2.45     104.4      18.4          78.8       2.42
+ss_hot   5.15     3.65     89.3       11.4          76.7       1.85
+ff_hot   4.13     3.58     77.1       13.7          72.9       2.46
+ff_cold  3.84     2.40     89.6       19.7          74.3       3.24
+=======  =======  =======  =========  ============  =========  ============
+
+With 60 fF added at AP and AN and 150 fF at OUTP and OUTN, as a stand-in for
+layout wiring, the worst differential margin falls to 73.5 degrees at ff_hot.
+Noise, tail headroom and power do not depend on the resistor. The noise is
+28.9 uVrms at tt and 30.1 uVrms at ss_hot (both at 125 C), and the least tail
+VDS is 239 mV at ss_cold.
