@@ -740,14 +740,15 @@ vline metal4 $zn_east [expr {[tcl::mathfunc::min {*}$zn_ends] - 0.2}] \
 # RZP and RZN between two dummies, east of the ZP and ZN verticals. The Z ends
 # face up, the AP and AN ends down to their lines under the Miller capacitors.
 
+set rz_length 3.5
 set rz_x0 [expr {$zn_east + 2.0}]
 set rz_y  [expr {($cc_low + $cc_high) / 2.0}]
-place RZ sky130::sky130_fd_pr__res_high_po_0p35 {w 0.35 l 7 nx 4 guard 0} \
+place RZ sky130::sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rz_length nx 4 guard 0] \
     [expr {$rz_x0 + 1.5 * $rpitch}] $rz_y
 set rzp [expr {$rz_x0 + $rpitch}]
 set rzn [expr {$rz_x0 + 2 * $rpitch}]
-set rz_top    [expr {$rz_y + 4.5}]
-set rz_bottom [expr {$rz_y - 4.5}]
+set rz_top    [expr {$rz_y + $rz_length / 2.0 + 1.0}]
+set rz_bottom [expr {$rz_y - $rz_length / 2.0 - 1.0}]
 set zn_y [expr {$rz_y + 7.0}]
 set zp_y [expr {$rz_y + 8.6}]
 
