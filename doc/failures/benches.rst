@@ -55,3 +55,16 @@ copy differed by 20 degrees because of a 1 mV change in that error. The servo
 now moves the two input sources apart by half the differential output,
 filtered far below 0.1 Hz, so the CMFB alone sets the output common mode and
 the outputs carry no bench current.
+
+6. Extracted first integrator refused as a half-broken loop
+-----------------------------------------------------------
+
+On the first extraction of the drawn integrator_first the stability bench
+stopped with 2.357 pF moved to the break against 2.247 pF of C1. Magic adds the
+fringe of the MIM edges as one wiring capacitor from each summing node to its
+output (110 fF and 106 fF), which the kit's area model of cap_mim_m3_1 leaves
+out, so the sum of everything across the break sits 4.9 % above the schematic.
+Every element across the break still moves, but only the MIM units are now held
+to the schematic's C1 within 1 %, and the wiring is printed beside them
+(``break_wiring_p_ff``, ``break_wiring_n_ff``). A unit left behind still stops
+the bench, as ``tests/test_extracted.py`` shows.
