@@ -34,8 +34,9 @@ table gives the case, its severity, the fix and the test or run that covers it.
        (ff_cold); the polysilicon CD of the ss and ff corners partly offsets
        the sheet resistance at this width. The sweep keeps the wider 0.72 to
        1.37 range.
-     - ``tests/test_loop.py`` (r per corner against ngspice's values);
-       every-corner rows at ff_cold.
+     - ``tests/test_loop.py``, which compares r per corner from the kit's
+       parameter files with resistor and MIM values typed in from one ngspice
+       run of the kit's models at each corner; every-corner rows at ff_cold.
    * - R2
      - The plain (1 - z^-1)^2 loop loses its damping at the fast RC corner,
        where K0 = Rz/Rd2 stays fixed while K1 and K2 grow. The second
@@ -45,7 +46,8 @@ table gives the case, its severity, the fix and the test or run that covers it.
        the out-of-band gain and centre point with the best worst-case SQNR
        over r = 0.72 to 1.37 and the delay range, with each design scaled so
        that no integrator exceeds 0.88 V anywhere on the grid. It chose a gain
-       of 1.9, centred at r = 1.0 and 0.5 periods, at 78.3 dB worst SQNR.
+       of 1.9, centred at r = 1.0 and 0.5 periods. Over five input levels a
+       case (V5) its worst SQNR is 75.5 dB (table made at commit 40277bb).
      - The sweep table. The sndr, sfdr and no_clipping rows at ff_cold and
        ff_hot come with the behavioural model, which is later work.
    * - R3
@@ -92,7 +94,9 @@ table gives the case, its severity, the fix and the test or run that covers it.
      - The stability benches close a DC servo far below 0.1 Hz, log the
        servo error and fail above 50 mV, read the margin at the
        highest-frequency downward crossing, and read it again with the
-       outputs at the typical peak of 0.55 V.
+       outputs at each integrator's typical peak at -6 dBFS (0.477 V and
+       0.393 V from the loop scaling). The servo steers the input sources and
+       draws no current from the outputs (Bench failures, section 5).
      - The stability benches; ``tests/test_margin.py`` (Tian probe on a
        simulated loop of known margin, band-pass loop, two downward
        crossings).
@@ -142,3 +146,96 @@ of its part on the pending list.
        that runs noise_first and stability_first on the extracted netlist at
        every corner with the same limits.
      - Pending item ``layout_integrator_first``.
+
+3. Review of the first circuit
+------------------------------
+
+The first transistor-level circuit was reviewed once it converted at the
+typical corner, by reading its netlists and benches, re-running block benches
+at single corners, building a flat copy of integrator_first and running the
+whole transistor modulator with a -6 dBFS tone at five corners. The findings
+and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The stability and capacitance benches found devices by schematic name,
+       so an extracted netlist stopped them, and moving one MIM unit of eight
+       would have read a half-broken loop with no error.
+     - serious
+     - Devices are selected by net. Every element between a summing net and
+       its output moves to the break, the moved MIM units are held to the
+       schematic's C1 or C2 within 1 %, and the wiring across the break moves
+       with them and is printed (110 fF of MIM edge fringe on the drawn
+       integrator_first, Bench failures, section 6). Tails are found by their
+       drain nets and the CMFB break accepts a piece of CMS.
+     - ``tests/test_extracted.py`` (flat netlist with renumbered devices,
+       split units and wiring across the break; a unit left behind is
+       refused); stability_first and capacitance on the extracted netlist in
+       CI.
+   * - V2
+     - The estimated wire loads were ideal capacitors inside the leaf
+       schematics, which LVS refuses.
+     - serious
+     - The drawn integrator_first lost its six wire-load capacitors. Its
+       extraction carries the real wiring, about 150 fF on each summing node.
+     - lvs of ``signoff/integrator_first.toml``.
+   * - V3
+     - noise_first loaded OTA1 with a typed, stale 526 kOhm and never checked
+       its operating point.
+     - moderate
+     - The deck instantiates integrator_first alone and loads it with the
+       kit resistor at R21's length, which make reads from integrator_second's
+       netlist. It stops when an output sits more than 50 mV from VCM.
+     - ``tests/test_noise_first_deck.py``; noise_first in both
+       configurations.
+   * - V4
+     - The stability benches computed R21 from a private corner table, so an
+       ``at`` temperature split OTA and load, and a corner outside the five
+       stopped them.
+     - moderate
+     - The benches instantiate the kit resistor.
+     - The crossings run (``doc/crossings.rst``).
+   * - V5
+     - The loop's worst SQNR came from one lucky record, 78.3 dB against 75.5
+       to 78.3 dB over input levels.
+     - serious
+     - The sweep takes five levels from -6.2 to -5.8 dBFS a case and reports
+       the worst and the mean, and keeps its design point unless another beats
+       it by more than 1 dB. The point in use has 75.5 dB at worst, the best
+       other 76.0 dB, so it is kept.
+     - ``doc/loop_sweep.rst`` (made at commit 40277bb); ``tests/test_loop.py``.
+       The model's sndr as the worst of three seeded records comes with the
+       model.
+   * - V6
+     - The integrators' linear swing was a constant that nothing measured.
+     - moderate
+     - Open: the model takes each OTA's gain against output level from
+       transistors. The second stability reading already sits at the loop
+       scaling's peaks.
+     - Pending ``model`` and ``modulator:spec:no_clipping``.
+   * - V7
+     - The noise weight does not act on the second stage, whose capacitor is
+       set by the resistor bound.
+     - moderate
+     - Open: the datasheet states it.
+     - Pending ``datasheet``; the capacitance row.
+   * - V8
+     - Comparator offset, hysteresis and metastability were unmeasured, and
+       OTA2 was loaded by the comparator in reset only.
+     - moderate
+     - stability_second now reads with the comparator evaluating as well and
+       keeps the worst. The comparator bench for the model is open.
+     - stability_second; pending ``model``.
+   * - V9
+     - Figures did not name their run.
+     - minor
+     - The README and this table name the commit and run of each figure.
+     - Reading of the README.
