@@ -310,6 +310,9 @@ T {series stack, W=1} 3040 550 0 0 0.2 0.2 {}
 T {----------------------------
  Master latch
 ----------------------------} 3640 -170 0 0 0.3 0.3 {}
+T {Master and slave are mirrored pairs, so Q and QB switch through equal
+paths and CK sees the same load whatever the bit. A single-ended master
+or slave makes the DAC switch earlier for one direction than the other.} 3640 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 100 0 0 {name=MF2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -343,24 +346,24 @@ C {lab_pin.sym} 3920 270 0 1 {name=lMF3d lab=MAB}
 C {lab_pin.sym} 3880 300 0 0 {name=lMF3g lab=MA}
 C {lab_pin.sym} 3920 330 0 1 {name=lMF3s lab=VSS}
 C {lab_pin.sym} 3920 300 0 1 {name=lMF3b lab=VSS}
-T {forward inverter} 3840 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 100 0 0 {name=MF6 L=0.15 W=1 nf=1 mult=1
+T {MA inverter, drives SA} 3840 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 100 0 0 {name=MF6 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 70 0 1 {name=lMF6s lab=VDD}
-C {lab_pin.sym} 4080 100 0 0 {name=lMF6g lab=MAB}
+C {lab_pin.sym} 4080 100 0 0 {name=lMF6g lab=MAN}
 C {lab_pin.sym} 4120 130 0 1 {name=lMF6d lab=MAF}
 C {lab_pin.sym} 4120 100 0 1 {name=lMF6b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 300 0 0 {name=MF5 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4100 300 0 0 {name=MF5 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 270 0 1 {name=lMF5d lab=MAF}
-C {lab_pin.sym} 4080 300 0 0 {name=lMF5g lab=MAB}
+C {lab_pin.sym} 4080 300 0 0 {name=lMF5g lab=MAN}
 C {lab_pin.sym} 4120 330 0 1 {name=lMF5s lab=VSS}
 C {lab_pin.sym} 4120 300 0 1 {name=lMF5b lab=VSS}
-T {weak keeper} 4040 350 0 0 0.2 0.2 {}
+T {MAN inverter, matches MF3, MF4} 4040 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 100 0 0 {name=MF8 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -377,7 +380,41 @@ C {lab_pin.sym} 4320 270 0 1 {name=lMF7d lab=MAF}
 C {lab_pin.sym} 4280 300 0 0 {name=lMF7g lab=CKB}
 C {lab_pin.sym} 4320 330 0 1 {name=lMF7s lab=MA}
 C {lab_pin.sym} 4320 300 0 1 {name=lMF7b lab=VSS}
-T {keeper TG, CK low} 4240 350 0 0 0.2 0.2 {}
+T {MA keeper TG, CK low} 4240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 600 0 0 {name=MF26 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 570 0 1 {name=lMF26s lab=MAN}
+C {lab_pin.sym} 3680 600 0 0 {name=lMF26g lab=CKB}
+C {lab_pin.sym} 3720 630 0 1 {name=lMF26d lab=SQB}
+C {lab_pin.sym} 3720 600 0 1 {name=lMF26b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 800 0 0 {name=MF25 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 770 0 1 {name=lMF25d lab=SQB}
+C {lab_pin.sym} 3680 800 0 0 {name=lMF25g lab=CK}
+C {lab_pin.sym} 3720 830 0 1 {name=lMF25s lab=MAN}
+C {lab_pin.sym} 3720 800 0 1 {name=lMF25b lab=VSS}
+T {MAN input TG, matches MF1, MF2} 3640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 600 0 0 {name=MF28 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 570 0 1 {name=lMF28s lab=MAN}
+C {lab_pin.sym} 4280 600 0 0 {name=lMF28g lab=CK}
+C {lab_pin.sym} 4320 630 0 1 {name=lMF28d lab=MAB}
+C {lab_pin.sym} 4320 600 0 1 {name=lMF28b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 800 0 0 {name=MF27 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 770 0 1 {name=lMF27d lab=MAB}
+C {lab_pin.sym} 4280 800 0 0 {name=lMF27g lab=CKB}
+C {lab_pin.sym} 4320 830 0 1 {name=lMF27s lab=MAN}
+C {lab_pin.sym} 4320 800 0 1 {name=lMF27b lab=VSS}
+T {MAN keeper TG, matches MF7, MF8} 4240 850 0 0 0.2 0.2 {}
 
 T {----------------------------
  Slave latch
@@ -399,57 +436,91 @@ C {lab_pin.sym} 4680 300 0 0 {name=lMF9g lab=CKB}
 C {lab_pin.sym} 4720 330 0 1 {name=lMF9s lab=SA}
 C {lab_pin.sym} 4720 300 0 1 {name=lMF9b lab=VSS}
 T {small TG, open on CK low} 4640 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 100 0 0 {name=MF12 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4900 100 0 0 {name=MF12 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4920 70 0 1 {name=lMF12s lab=VDD}
 C {lab_pin.sym} 4880 100 0 0 {name=lMF12g lab=SA}
-C {lab_pin.sym} 4920 130 0 1 {name=lMF12d lab=SAB}
+C {lab_pin.sym} 4920 130 0 1 {name=lMF12d lab=SAX}
 C {lab_pin.sym} 4920 100 0 1 {name=lMF12b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 300 0 0 {name=MF11 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4900 300 0 0 {name=MF11 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4920 270 0 1 {name=lMF11d lab=SAB}
+C {lab_pin.sym} 4920 270 0 1 {name=lMF11d lab=SAX}
 C {lab_pin.sym} 4880 300 0 0 {name=lMF11g lab=SA}
 C {lab_pin.sym} 4920 330 0 1 {name=lMF11s lab=VSS}
 C {lab_pin.sym} 4920 300 0 1 {name=lMF11b lab=VSS}
-T {forward inverter} 4840 350 0 0 0.2 0.2 {}
+T {SA keeper inverter, weak} 4840 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 100 0 0 {name=MF14 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120 70 0 1 {name=lMF14s lab=VDD}
 C {lab_pin.sym} 5080 100 0 0 {name=lMF14g lab=SAB}
-C {lab_pin.sym} 5120 130 0 1 {name=lMF14d lab=SAF}
+C {lab_pin.sym} 5120 130 0 1 {name=lMF14d lab=SBX}
 C {lab_pin.sym} 5120 100 0 1 {name=lMF14b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 300 0 0 {name=MF13 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120 270 0 1 {name=lMF13d lab=SAF}
+C {lab_pin.sym} 5120 270 0 1 {name=lMF13d lab=SBX}
 C {lab_pin.sym} 5080 300 0 0 {name=lMF13g lab=SAB}
 C {lab_pin.sym} 5120 330 0 1 {name=lMF13s lab=VSS}
 C {lab_pin.sym} 5120 300 0 1 {name=lMF13b lab=VSS}
-T {weak keeper} 5040 350 0 0 0.2 0.2 {}
+T {SAB keeper inverter, matches MF11, MF12} 5040 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 100 0 0 {name=MF16 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 70 0 1 {name=lMF16s lab=SA}
 C {lab_pin.sym} 5280 100 0 0 {name=lMF16g lab=CKB}
-C {lab_pin.sym} 5320 130 0 1 {name=lMF16d lab=SAF}
+C {lab_pin.sym} 5320 130 0 1 {name=lMF16d lab=SBX}
 C {lab_pin.sym} 5320 100 0 1 {name=lMF16b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 300 0 0 {name=MF15 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5320 270 0 1 {name=lMF15d lab=SAF}
+C {lab_pin.sym} 5320 270 0 1 {name=lMF15d lab=SBX}
 C {lab_pin.sym} 5280 300 0 0 {name=lMF15g lab=CK}
 C {lab_pin.sym} 5320 330 0 1 {name=lMF15s lab=SA}
 C {lab_pin.sym} 5320 300 0 1 {name=lMF15b lab=VSS}
-T {keeper TG, CK high} 5240 350 0 0 0.2 0.2 {}
+T {SA keeper TG, CK high} 5240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 600 0 0 {name=MF18 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 570 0 1 {name=lMF18s lab=SAB}
+C {lab_pin.sym} 4680 600 0 0 {name=lMF18g lab=CK}
+C {lab_pin.sym} 4720 630 0 1 {name=lMF18d lab=MAF}
+C {lab_pin.sym} 4720 600 0 1 {name=lMF18b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 800 0 0 {name=MF17 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 770 0 1 {name=lMF17d lab=MAF}
+C {lab_pin.sym} 4680 800 0 0 {name=lMF17g lab=CKB}
+C {lab_pin.sym} 4720 830 0 1 {name=lMF17s lab=SAB}
+C {lab_pin.sym} 4720 800 0 1 {name=lMF17b lab=VSS}
+T {SAB input TG, matches MF9, MF10} 4640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 600 0 0 {name=MF20 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5320 570 0 1 {name=lMF20s lab=SAB}
+C {lab_pin.sym} 5280 600 0 0 {name=lMF20g lab=CKB}
+C {lab_pin.sym} 5320 630 0 1 {name=lMF20d lab=SAX}
+C {lab_pin.sym} 5320 600 0 1 {name=lMF20b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 800 0 0 {name=MF19 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5320 770 0 1 {name=lMF19d lab=SAX}
+C {lab_pin.sym} 5280 800 0 0 {name=lMF19g lab=CK}
+C {lab_pin.sym} 5320 830 0 1 {name=lMF19s lab=SAB}
+C {lab_pin.sym} 5320 800 0 1 {name=lMF19b lab=VSS}
+T {SAB keeper TG, matches MF15, MF16} 5240 850 0 0 0.2 0.2 {}
 
 T {----------------------------
  Output drivers
@@ -522,6 +593,23 @@ C {lab_pin.sym} 6280 300 0 0 {name=lMO7g lab=DX}
 C {lab_pin.sym} 6320 330 0 1 {name=lMO7s lab=VSS}
 C {lab_pin.sym} 6320 300 0 1 {name=lMO7b lab=VSS}
 T {DOUT into 50 fF} 6240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 600 0 0 {name=MO10 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6120 570 0 1 {name=lMO10s lab=VDD}
+C {lab_pin.sym} 6080 600 0 0 {name=lMO10g lab=SA}
+C {lab_pin.sym} 6120 630 0 1 {name=lMO10d lab=DXB}
+C {lab_pin.sym} 6120 600 0 1 {name=lMO10b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6100 800 0 0 {name=MO9 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6120 770 0 1 {name=lMO9d lab=DXB}
+C {lab_pin.sym} 6080 800 0 0 {name=lMO9g lab=SA}
+C {lab_pin.sym} 6120 830 0 1 {name=lMO9s lab=VSS}
+C {lab_pin.sym} 6120 800 0 1 {name=lMO9b lab=VSS}
+T {dummy, loads SA as MO5, MO6 load SAB} 6040 850 0 0 0.2 0.2 {}
 
 T {----------------------------
  Wire loads

@@ -143,11 +143,17 @@ def realise(loop, a1, scale):
 
 @dataclass(frozen=True)
 class Conditions:
-    """Spread and delays of one simulated case, in clock periods."""
+    """Spread and delays of one simulated case, in clock periods.
+
+    transition is the extra charge that every first-DAC transition delivers,
+    whatever its direction, as a time of full-scale DAC current. It is positive
+    when it adds the charge of a decision of 1.
+    """
     rc_ratio: float = 1.0         # realised RC over the design value
     delay: float = 0.5            # comparator edge to DAC edge
     dac1_extra: float = 0.0       # Rd1 line delay and OTA1 lag
     dac2_extra: float = 0.0       # Rd2 line delay and OTA2 lag
+    transition: float = 0.0       # charge per first-DAC transition
 
 
 @dataclass
@@ -180,6 +186,7 @@ def simulate(real, inputs, conditions=Conditions(), start=(0.0, 0.0)):
     count = len(inputs)
     bits = np.empty(count, dtype=np.int8)
     peak1 = peak2 = 0.0
+    kick = a1 * DAC_VOLTS * conditions.transition
     for n in range(count):
         y = w + zero21 * v1 - zerod2 * old * DAC_VOLTS
         new = 1.0 if y > 0 else -1.0
@@ -196,9 +203,13 @@ def simulate(real, inputs, conditions=Conditions(), start=(0.0, 0.0)):
             slope1 = a1 * (u - d1 * DAC_VOLTS)
             w += k21 * (v1 * step + slope1 * step * step / 2) - kd2 * d2 * DAC_VOLTS * step
             v1 += slope1 * step
+            time = stop
+
+            # transition charge as an impulse at the first DAC's edge
+            if time == edge1 and new != old:
+                v1 -= kick
             peak1 = max(peak1, abs(v1))
             peak2 = max(peak2, abs(w + zero21 * v1 - zerod2 * d2 * DAC_VOLTS))
-            time = stop
         old = new
     return Run(bits, peak1, peak2)
 

@@ -35,3 +35,65 @@ The first transmission gates (NMOS 1.5 um, PMOS 4 um) measured 2.52 kOhm at
 1.3 V and ss_cold, over the 2.5 kOhm limit. The NMOS has only 0.41 V of gate
 drive there at 1.71 V, so the PMOS carries the current alone. A 6 um PMOS, a
 2 um NMOS and a 3/6 last driver stage give 1.65 kOhm.
+
+4. Charge per DAC transition
+----------------------------
+
+The transition bench fitted an extra charge on every first-DAC transition, of
+the same sign for both directions, equal to 27.1 ps of full-scale DAC current
+at tt and 46.7 ps at ss_cold against a bound of 14 ps. Such a charge follows the
+transition density, which is even in the input, and gives HD2. The cause was
+the flip-flop. Q left the slave latch one inverter ahead of QB, so the DAC
+switched over about 33 ps (tt) and 57 ps (ss_cold) earlier for a rising
+decision than for a falling one. After the slave was mirrored, 5 ps was left,
+because the single-ended master loads CK and CKB with transmission gates whose
+channels are on or off according to the stored bit, which moves the falling
+clock edge with the data. Both latches are now mirrored pairs. The master
+stores SQ on MA and SQB on MAN, the slave takes SA from MAB and SAB from MAF
+through equal gates, each slave node is held by the other's inverter, and a
+dummy inverter loads SA as the DOUT buffer loads SAB. The DAC is unchanged.
+
+Each attempt is listed below with the fitted transition time at tt and
+ss_cold. Negative times are charge in the direction of a decision of 0. The
+attempts ran on edited netlists with more nodes saved, which moves the figure
+by up to 0.6 ps, and the last row is the schematic.
+
+=======================================================  =======  ============
+Attempt                                                  tt (ps)  ss_cold (ps)
+=======================================================  =======  ============
+First circuit                                               27.1          46.7
+Mirrored slave latch, dummy inverter on SA                  -4.8          -2.9
+Dummy DOUT buffer behind that inverter as well              -4.6          -3.1
+SA and SAB driven through equal buffers from the master     -4.1          -3.5
+Mirrored master latch, without those buffers                -1.4          -0.7
+DAC last driver PMOS 3 um instead of 6 um (not kept)        -1.5          -0.7
+Schematic: mirrored latches, dummy inverter on SA          -0.65         -0.38
+=======================================================  =======  ============
+
+The DAC drivers were tried last. A weaker pull-up moves QD and QBD from a
+35 ps overlap with both high to a 15 ps gap with both low, and the term does
+not change, so the common-mode glitch of the DAC outputs during the overlap
+carries no differential charge. What is left after the fix comes from
+integrator_first and from the fit. The differential DAC waveform has an even
+part below 0.1 ps at every corner, and the virtual ground adds up to 2 ps at
+ff_hot, where the output swings furthest and the fitted term moves by 4 ps
+when terms for the OTA's level-dependent gain are added.
+
+The bench figures at every corner before and after the fix are given below.
+
+===========  ===========  ==========
+Corner       Before (ps)  After (ps)
+===========  ===========  ==========
+tt                  27.1       -0.65
+ss_cold             46.7       -0.38
+ss_hot              12.7       -1.53
+ff_hot              14.2       -4.75
+ff_cold             34.4       -1.52
+===========  ===========  ==========
+
+The first fits ran at the project's reltol of 1e-3 and gave 44 ps and 64 ps at
+tt for the same circuit, from two runs that differed only in the nodes saved.
+Edge times moved by up to 60 ps at that tolerance, and the fitted term with
+them. The bench runs at reltol=1e-5, where 1e-6 and a shorter time step agree
+within 0.1 ps. It also settles for 24 periods, because at ss_cold the
+integrator's steps follow the decisions only after about 12.
