@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-png test sizing sweep tone crossings mismatch run-tt signoff clean
+.PHONY: all netlist layout layout-png test sizing sweep tone tone-fine crossings mismatch run-tt signoff clean
 
 all: netlist layout
 
@@ -59,10 +59,16 @@ sweep:
 
 CORNER ?= tt
 
-# about 80 CPU minutes a corner
-tone: netlist
-	@echo "modulator_tone at $(CORNER): 8,448 periods of the transistor modulator, about 80 minutes"
+tone: all
+	@echo "modulator_tone at $(CORNER): 8,448 periods of the transistor modulator, about 65 CPU minutes"
 	signoff sim benches/long.toml modulator_tone --corner $(CORNER) --out build/tone/$(CORNER)
+
+# Edge times move by tens of ps at reltol = 1e-3, so the tone is also run at 1e-4
+tone-fine: all
+	@mkdir -p build/tone
+	sed '1a .option reltol=1e-4' benches/modulator_tone.sp > build/tone/modulator_tone_fine.sp
+	@echo "modulator_tone_fine at $(CORNER): the tone run at reltol = 1e-4, about two CPU hours"
+	signoff sim benches/long.toml modulator_tone_fine --corner $(CORNER) --out build/tone/fine_$(CORNER)
 
 CROSSINGS    := ss_cold_lowrc,ff_hot_lowv,ff_hot_lowv_highrc
 CROSSING_RUN := signoff sim benches/long.toml noise_first stability_first stability_second modulator_dc \
