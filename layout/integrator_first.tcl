@@ -356,27 +356,29 @@ proc band_rows {bands y0} {
     return $taps
 }
 
+# tap strips between the bands and ring sides over their height
+proc tap_bands {kind bands bottom} {
+    global left right ring
+    set taps [band_rows $bands $bottom]
+    foreach ty $taps {
+        tap $kind $left [expr {$ty - 0.3}] $right [expr {$ty + 0.3}] 0.8
+    }
+    set top [lindex $taps end]
+    foreach x [list [expr {-$ring}] $ring] {
+        tap $kind [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$top + 0.3}] 1.0
+    }
+    return $taps
+}
+
 # NMOS
 set vss_y 0.0
-set ntaps [band_rows $nbands $vss_y]
-foreach ty $ntaps {
-    tap p $left [expr {$ty - 0.3}] $right [expr {$ty + 0.3}] 0.8
-}
+set ntaps [tap_bands p $nbands $vss_y]
 set ntop [lindex $ntaps end]
-foreach x [list [expr {-$ring}] $ring] {
-    tap p [expr {$x - 0.3}] [expr {$vss_y - 0.3}] [expr {$x + 0.3}] [expr {$ntop + 0.3}] 1.0
-}
 
 # PMOS
 set pbottom [expr {$ntop + 0.3 + 0.8 + 0.6}]
-set ptaps [band_rows $pbands $pbottom]
-foreach ty $ptaps {
-    tap n $left [expr {$ty - 0.3}] $right [expr {$ty + 0.3}] 0.8
-}
+set ptaps [tap_bands n $pbands $pbottom]
 set ptop [lindex $ptaps end]
-foreach x [list [expr {-$ring}] $ring] {
-    tap n [expr {$x - 0.3}] [expr {$pbottom - 0.3}] [expr {$x + 0.3}] [expr {$ptop + 0.3}] 1.0
-}
 rect nwell [expr {$left - 0.4}] [expr {$pbottom - 0.7}] [expr {$right + 0.4}] [expr {$ptop + 0.7}]
 
 # sources onto the ring sides
