@@ -68,3 +68,16 @@ Every element across the break still moves, but only the MIM units are now held
 to the schematic's C1 within 1 %, and the wiring is printed beside them
 (``break_wiring_p_ff``, ``break_wiring_n_ff``). A unit left behind still stops
 the bench, as ``tests/test_extracted.py`` shows.
+
+7. Comparator latch decided the wrong way in the evaluating reading
+-------------------------------------------------------------------
+
+After the flip-flop was mirrored (Comparator failures, section 4), the
+evaluating reading of stability_second stopped at tt with OP 1.8 V below OM,
+and 17 of 30 mismatch samples stopped the same way. The nodeset that was to
+steer the latch had no effect once the solver fell back to gmin stepping, so
+the state came from whichever solution the solver found first, and a plain
+ngspice run of the same deck sat at the balanced point. Two 1 Mohm resistors,
+from OP to VDD and from OM to ground, now tip the latch to the decision of a
+positive input. Once decided they sit across zero volts, so they carry no
+current and do not load the comparator.
