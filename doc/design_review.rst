@@ -239,3 +239,18 @@ and their state are listed below.
      - minor
      - The README and this table name the commit and run of each figure.
      - Reading of the README.
+   * - V10
+     - A noise-free transistor tone run gave HD2 of -76.5 dBc and SFDR of
+       76.6 dB at ss_cold, from charge that every DAC transition adds whatever
+       its direction.
+     - serious
+     - The transition bench fits each period's step of integrator_first to
+       the old and new decisions and whether they differ, and prints the last
+       term as a time of full-scale DAC current. It read 27.1 ps at tt and
+       46.7 ps at ss_cold, because Q left the flip-flop one inverter ahead of
+       QB and the single-ended master loaded the clock according to the stored
+       bit. Both latches are now mirrored pairs, and the bench reads -2.1 to
+       3.1 ps on the extracted integrator_first (commit 108a8b5) against a
+       bound of 14 ps, which keeps HD2 at or below -90 dBc in the ideal loop.
+     - Row transition_charge (project's own) at every corner; the tone runs
+       of ``doc/tone_runs.rst``. TONE_SUMMARY

@@ -18,49 +18,90 @@ the stages until the total capacitance stops falling.
 ```
           Rin          R21                  CLK rise        CLK fall
  VINP/N ──/\/──►[INT1]──/\/──►[INT2 + Rz]──►[StrongARM ► SR]──►[FF]──┬──► DOUT ──► sinc3 /128
+                 (drawn)                                             │
                   ▲              ▲                                   │
                   └─ Rd1 ──[DAC: TG to VREFP/VREFN]── Rd2 ─┘◄────────┘
 ```
 
-| Block | Source | Contents |
-|---|---|---|
-| `integrator_first` | `cells/integrator_first.sch` | OTA1, Rin±, Rd1±, C1±, Miller compensation, resistive CMFB |
-| `integrator_second` | `cells/integrator_second.sch` | OTA2, R21±, Rd2±, Rz±, C2±, resistive CMFB |
-| `comparator` | `cells/comparator.sch` | clock buffer, StrongARM, NAND SR latch, falling-edge flip-flop, DOUT buffer |
-| `feedback_dac` | `cells/feedback_dac.sch` | four SPDT transmission gates to VREFP/VREFN with matched drivers |
-| `bias` | `cells/bias.sch` | IBIAS mirror, 10 µA to each integrator |
-| `modulator` | `spice/modulator.spice` | top level |
+The first integrator is drawn in Magic and every bench that instantiates it
+simulates its extracted netlist. The other blocks are simulated from their
+schematics.
+
+| Block | Source | Layout | Contents |
+|---|---|---|---|
+| `integrator_first` | `cells/integrator_first.sch` | `layout/integrator_first.tcl` | OTA1, Rin±, Rd1±, C1±, Miller compensation, resistive CMFB |
+| `integrator_second` | `cells/integrator_second.sch` | | OTA2, R21±, Rd2±, Rz±, C2±, resistive CMFB |
+| `comparator` | `cells/comparator.sch` | | clock buffer, StrongARM, NAND SR latch, mirrored falling-edge flip-flop, DOUT buffer |
+| `feedback_dac` | `cells/feedback_dac.sch` | | four SPDT transmission gates to VREFP/VREFN with matched drivers |
+| `bias` | `cells/bias.sch` | | IBIAS mirror, 10 µA to each integrator |
+| `modulator` | `spice/modulator.spice` | | top level |
+
+The drawn first integrator measures 196.5 x 123.8 µm (24,322 µm²). Its input
+pair, load mirrors and output stage are interdigitated with dummies inside tap
+rings, Rin± and Rd1± are eight 45 µm units each in one common-centroid row with
+end dummies, and C1± is four MIM columns in ABBA order between dummy columns.
+
+![integrator_first layout](doc/layout_integrator_first.png)
+
+The picture is generated from the GDS by `doc/layout_png.py` (`make layout-png`).
 
 ## 2. Results
 
 The figures below are the worst over the five corners of the locked limits
 (tt; ss at 1.71 V, -40 C and 125 C with high R and C; ff at 1.89 V, 125 C and
--40 C with low R and C) unless a corner is named. Every figure was made by
-`signoff run signoff/modulator.toml` inside `.ci/run` on a clean clone and is
-read from its `build/signoff/modulator/spec/table.md`; all are on the
-schematic, with estimated wire loads and no extracted layout.
+-40 C with low R and C) unless a corner is named. The extracted column was made
+by `signoff run signoff/modulator.toml` and `signoff run
+signoff/integrator_first.toml` at commit 108a8b5 and read from their
+`spec/table.md` and `spec/values.csv`. In those runs integrator_first is its
+extracted layout (capacitance only) and every other block is its schematic, so
+rows whose bench holds no integrator_first are schematic figures. The schematic
+column was made by `signoff sim signoff/modulator.toml noise_first
+stability_first --schematic` at every corner at commit 7b97a82, whose
+integrator_first is the same as at 108a8b5.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Bitstream mean at +0.4 V, last 256 of 320 periods | 0.73 to 0.77 | 0.750 | every corner |
-| The same over 6 mismatch samples | 0.73 to 0.77 | 0.750 to 0.754 | tt |
-| Bitstream mean at -0.4 V | 0.23 to 0.27 | 0.250 | tt |
-| Power from supply, references and bias input | at most 1700 µW | 414 µW | tt |
-| First-integrator input noise, 10 Hz to 20 kHz at 125 C (.noise estimate) | at most 55 µVrms | 30.1 µVrms | ss |
-| OTA1 phase margin, differential / common mode | at least 55° | 66.4° / 71.2° | ss_cold / ff_cold |
-| OTA2 phase margin, differential / common mode | at least 55° | 75.9° / 66.2° | ff_hot |
-| Least tail VDS, integrator_first / integrator_second (own row) | at least 150 mV | 239 / 201 mV | ss_cold |
-| Integrating capacitance below the uniform budget (stretch) | at least 30 % | 35.5 % | tt |
-| SNDR, SFDR, swing margin, model agreement | | not measured | the behavioural model is not built yet |
-| Decimator rows | | not measured | the decimator is not built yet |
+| Row | Limit | Schematic | Extracted | Where |
+|---|---|---|---|---|
+| Bitstream mean at +0.4 V, last 256 of 320 periods | 0.73 to 0.77 | | 0.750 | every corner |
+| The same over 6 mismatch samples | 0.73 to 0.77 | | 0.746 to 0.754 | tt |
+| Bitstream mean at -0.4 V | 0.23 to 0.27 | | 0.250 | tt |
+| Power from supply, references and bias input | at most 1700 µW | | 414 µW | tt |
+| First-integrator input noise, 10 Hz to 20 kHz at 125 C (.noise estimate) | at most 55 µVrms | 30.1 µVrms | 30.4 µVrms | ss_cold, ss_hot |
+| OTA1 phase margin, differential | at least 55° | 78.0° | 71.2° | ff_hot |
+| OTA1 phase margin, common mode | at least 55° | 73.1° | 66.6° | ff_hot |
+| OTA2 phase margin, differential / common mode | at least 55° | 73.9° / 65.4° | | ff_hot |
+| Least tail VDS, integrator_first (own row) | at least 150 mV | 239 mV | 239 mV | ss_cold |
+| Least tail VDS, integrator_second (own row) | at least 150 mV | 201 mV | | ss_cold |
+| Charge of every first-DAC transition (own row) | -14 to 14 ps | | -2.1 to 3.1 ps | ff_hot, ss_cold |
+| Integrating capacitance below the uniform budget (stretch) | at least 30 % | 35.5 % | | tt |
+| integrator_first DRC (KLayout and Magic full rules), LVS | zero errors, match | | 0 errors, match | |
+| SNDR, SFDR, swing margin, model agreement | | | not measured | the behavioural model is not built yet |
+| Decimator rows | | | not measured | the decimator is not built yet |
 
-The sign-off of this state ends SIGNOFF OPEN: every failing item is a row or
-part listed in `signoff/pending`, which `.ci/run` prints.
+The sign-off of the modulator ends SIGNOFF OPEN, with every failing item a row
+or part listed in `signoff/pending`, which `.ci/run` prints. The sign-off of
+integrator_first ends SIGNOFF PASS. The three planted faults are caught: a slipped
+Miller unit size in OTA2 (phase margin 31° at tt) and a C1 column wired to the
+wrong side of the drawn integrator (LVS), with the OTA1 Miller slip of the
+schematic caught by LVS as well.
 
-One 320-period transistor run at tt took 224 s of CPU time on one thread
-(`/usr/bin/time` around ngspice on the tt, +0.4 V deck of that run, while the
-rest of CI ran beside it), against a budget of 5 minutes. The whole of `.ci/run`
-took 8 minutes of wall time on 8 cores.
+The transition row holds the charge that every DAC transition adds whatever
+its direction, as a time of full-scale DAC current. Its bound of 14 ps keeps
+HD2 at or below -90 dBc in the ideal loop. The first circuit had 27 ps at tt
+and 47 ps at ss_cold, because Q left its flip-flop one inverter ahead of QB.
+Both latches of the flip-flop are now mirrored (`doc/failures/comparator.rst`,
+section 4). The transistor tone runs before and after are in
+`doc/tone_runs.rst`.
+
+Runs outside CI are recorded with their commits: the loop sweep over five
+input levels a case (`doc/loop_sweep.rst`), the block benches and the DC mean
+at the crossings of the specification's ranges (`doc/crossings.rst`, every row
+met), 30 mismatch samples of the mean and of both OTAs' input offsets
+(`doc/mismatch.rst`) and the tone runs.
+
+The modulator's sign-off took 94 CPU minutes (user time under `/usr/bin/time`
+at commit 108a8b5, 18 minutes of wall time on 8 cores while three tone runs
+used three of them), and the integrator_first sign-off 23 CPU seconds. One
+320-period transistor run of `modulator_dc` takes about 4 CPU minutes.
 
 The sizing below is printed by `make sizing`. The first stage takes nearly the
 whole noise budget because the second stage's resistors and capacitors sit at
@@ -83,13 +124,15 @@ the plan in `doc/design_review.rst`.
 
 ## 3. Set-up
 
-The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and the sign-off command `signoff`. Only a run of
+The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command
+`signoff`. Only a run of
 `signoff run signoff/modulator.toml` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
-Run the modulator at the typical corner and print its bitstream mean and power:
+Run the modulator at the typical corner and print its bitstream mean and power
+(about 4 minutes on one core):
 
 ```
 make run-tt
@@ -101,7 +144,12 @@ Run the tests:
 make test
 ```
 
-`make sweep` repeats the loop sweep (`doc/loop_sweep.rst`, about 3 minutes on
-four cores) and `make sizing` prints every R and C beside the uniform-budget
-design. `.ci/run` builds everything from a clean clone, runs the tests and
-`signoff run` on each configuration, and prints `signoff/pending`.
+`make layout` draws integrator_first into `build/layout/`. `make sweep` repeats
+the loop sweep (`doc/loop_sweep.rst`, about 10 minutes on two cores) and
+`make sizing` prints every R and C beside the uniform-budget design. `make tone
+CORNER=ss_cold` runs the transistor tone record (about 65 CPU minutes, and
+`make tone-fine` the same at reltol = 1e-4), `make crossings` the block benches
+at the crossings (about 5 minutes on four cores) and `make mismatch` the 30
+mismatch samples (about 35 minutes on six cores beside other runs). `.ci/run` builds everything
+from a clean clone, runs the tests and `signoff run` on each configuration,
+and prints `signoff/pending`.
