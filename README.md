@@ -96,7 +96,8 @@ Runs outside CI are recorded with their commits: the loop sweep over five
 input levels a case (`doc/loop_sweep.rst`), the block benches and the DC mean
 at the crossings of the specification's ranges (`doc/crossings.rst`, every row
 met), 30 mismatch samples of the mean and of both OTAs' input offsets
-(`doc/mismatch.rst`) and the tone runs.
+(`doc/mismatch.rst`, mean 0.746 to 0.754, offset sigma 1.0 mV for OTA1 and
+4.1 mV for OTA2, at commit 108a8b5) and the tone runs.
 
 The modulator's sign-off took 94 CPU minutes (user time under `/usr/bin/time`
 at commit 108a8b5, 18 minutes of wall time on 8 cores while three tone runs
