@@ -60,14 +60,14 @@ sweep:
 CORNER ?= tt
 
 tone: all
-	@echo "modulator_tone at $(CORNER): 8,448 periods of the transistor modulator, about 65 CPU minutes"
+	@echo "modulator_tone at $(CORNER): 8,448 periods of the transistor modulator, about 2.5 CPU hours"
 	signoff sim benches/long.toml modulator_tone --corner $(CORNER) --out build/tone/$(CORNER)
 
 # Edge times move by tens of ps at reltol = 1e-3, so the tone is also run at 1e-4
 tone-fine: all
 	@mkdir -p build/tone
 	sed '1a .option reltol=1e-4' benches/modulator_tone.sp > build/tone/modulator_tone_fine.sp
-	@echo "modulator_tone_fine at $(CORNER): the tone run at reltol = 1e-4, about two CPU hours"
+	@echo "modulator_tone_fine at $(CORNER): the tone run at reltol = 1e-4, 2.5 CPU hours or more"
 	signoff sim benches/long.toml modulator_tone_fine --corner $(CORNER) --out build/tone/fine_$(CORNER)
 
 CROSSINGS    := ss_cold_lowrc,ff_hot_lowv,ff_hot_lowv_highrc
@@ -95,7 +95,7 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 run-tt: all
-	@echo "modulator_dc at tt: 320 periods of the transistor modulator at +0.4 V, about 4 minutes on one core"
+	@echo "modulator_dc at tt: 320 periods of the transistor modulator at +0.4 V, about 5 minutes on one core"
 	signoff sim signoff/modulator.toml modulator_dc --corner tt
 
 signoff: netlist

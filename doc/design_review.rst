@@ -253,4 +253,5 @@ and their state are listed below.
        3.1 ps on the extracted integrator_first (commit 108a8b5) against a
        bound of 14 ps, which keeps HD2 at or below -90 dBc in the ideal loop.
      - Row transition_charge (project's own) at every corner; the tone runs
-       of ``doc/tone_runs.rst``. TONE_SUMMARY
+       of ``doc/tone_runs.rst``, where SFDR went from 75.3 dB to
+       88.7 dB at ss_cold and from 80.1 dB to 84.5 dB at tt.

@@ -89,8 +89,11 @@ its direction, as a time of full-scale DAC current. Its bound of 14 ps keeps
 HD2 at or below -90 dBc in the ideal loop. The first circuit had 27 ps at tt
 and 47 ps at ss_cold, because Q left its flip-flop one inverter ahead of QB.
 Both latches of the flip-flop are now mirrored (`doc/failures/comparator.rst`,
-section 4). The transistor tone runs before and after are in
-`doc/tone_runs.rst`.
+section 4). Noise-free transistor tone runs of the whole modulator
+(`doc/tone_runs.rst`, -6 dBFS, 8,192 periods, outside CI) give SFDR of 75.3 dB
+at ss_cold and 80.1 dB at tt for the first circuit (commit a6afe59), and
+88.7 dB and 84.5 dB with the mirrored flip-flop and the drawn integrator
+(commit 7b97a82), against the limit of 78 dB.
 
 Runs outside CI are recorded with their commits: the loop sweep over five
 input levels a case (`doc/loop_sweep.rst`), the block benches and the DC mean
@@ -99,10 +102,13 @@ met), 30 mismatch samples of the mean and of both OTAs' input offsets
 (`doc/mismatch.rst`, mean 0.746 to 0.754, offset sigma 1.0 mV for OTA1 and
 4.1 mV for OTA2, at commit 108a8b5) and the tone runs.
 
-The modulator's sign-off took 94 CPU minutes (user time under `/usr/bin/time`
-at commit 108a8b5, 18 minutes of wall time on 8 cores while three tone runs
-used three of them), and the integrator_first sign-off 23 CPU seconds. One
-320-period transistor run of `modulator_dc` takes about 4 CPU minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME at commit 4c5c2dc
+took 19 minutes 43 seconds of wall time on 8 cores, while three tone runs used
+three of them, and 96 CPU minutes of user time (`/usr/bin/time`). On 2 cores
+that is 48 minutes of wall time at the least, against a budget of 120. Its figures equal those of the run at
+108a8b5 above. The integrator_first sign-off takes under half a CPU minute,
+and one 320-period transistor run of `modulator_dc` about 5 CPU minutes with
+the extracted integrator.
 
 The sizing below is printed by `make sizing`. The first stage takes nearly the
 whole noise budget because the second stage's resistors and capacitors sit at
@@ -133,7 +139,7 @@ signed off; `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
 Run the modulator at the typical corner and print its bitstream mean and power
-(about 4 minutes on one core):
+(about 5 minutes on one core):
 
 ```
 make run-tt
@@ -148,7 +154,7 @@ make test
 `make layout` draws integrator_first into `build/layout/`. `make sweep` repeats
 the loop sweep (`doc/loop_sweep.rst`, about 10 minutes on two cores) and
 `make sizing` prints every R and C beside the uniform-budget design. `make tone
-CORNER=ss_cold` runs the transistor tone record (about 65 CPU minutes, and
+CORNER=ss_cold` runs the transistor tone record (about 2.5 CPU hours, and
 `make tone-fine` the same at reltol = 1e-4), `make crossings` the block benches
 at the crossings (about 5 minutes on four cores) and `make mismatch` the 30
 mismatch samples (about 35 minutes on six cores beside other runs). `.ci/run` builds everything
