@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-png test sizing sweep tone tone-fine crossings mismatch run-tt signoff clean
+.PHONY: all netlist layout layout-png test sizing sweep tone tone-fine model-validation crossings mismatch run-tt signoff clean
 
 all: netlist layout
 
@@ -70,9 +70,20 @@ tone-fine: all
 	@echo "modulator_tone_fine at $(CORNER): the tone run at reltol = 1e-4, 2.5 CPU hours or more"
 	signoff sim benches/long.toml modulator_tone_fine --corner $(CORNER) --out build/tone/fine_$(CORNER)
 
+# both tone runs beside each other, then the model over the same periods
+model-validation: all
+	@echo "modulator_tone at tt and ss_cold, about 2.5 CPU hours each on two cores, then the model"
+	-signoff sim benches/long.toml modulator_tone --corner tt --out build/tone/tt & \
+	 signoff sim benches/long.toml modulator_tone --corner ss_cold --out build/tone/ss_cold & wait
+	-signoff sim benches/long.toml model_tone --corner tt,ss_cold -j 2 --out build/validation
+	$(PYTHON) -m telemetry.validation build/tone build/validation doc/model_validation.rst
+
 CROSSINGS    := ss_cold_lowrc,ff_hot_lowv,ff_hot_lowv_highrc
+DUTY_CORNERS := ff_cold,ff_hot,ss_cold_lowrc
 CROSSING_RUN := signoff sim benches/long.toml noise_first stability_first stability_second modulator_dc \
                 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+DUTY_RUN     := signoff sim benches/long.toml model_duty45 model_duty55 \
+                --corner $(DUTY_CORNERS) --samples 0 -j 3 --out build/crossings_model
 MISMATCH_RUN := signoff sim benches/long.toml modulator_dc stability_first stability_second \
                 --corner tt --samples 30 -j 6 --out build/mismatch
 
@@ -81,6 +92,9 @@ crossings: netlist
 	@echo "block benches and modulator_dc at $(CROSSINGS): about 30 minutes on 4 cores"
 	-$(CROSSING_RUN)
 	$(PYTHON) -m telemetry.record "Crossings of the specification's ranges" build/crossings doc/crossings.rst "make crossings"
+	@echo "the model at 45 and 55 % clock duty at $(DUTY_CORNERS): about 15 minutes on 3 cores"
+	-$(DUTY_RUN)
+	$(PYTHON) -m telemetry.record "Model at the ends of the clock's duty range" build/crossings_model doc/crossings_model.rst "make crossings"
 
 mismatch: netlist
 	@echo "30 mismatch samples of modulator_dc and both stability benches at tt: about 40 minutes on 6 cores"
