@@ -47,6 +47,7 @@ SATURATED_SLOPE = 0.02            # of the transconductance, at the ends of the 
 FIT_POINTS = 9
 CONDITION_LIMIT = 1e12
 GAIN_AGREEMENT = 0.01             # AC against DC gain at the operating point
+FIT_LIMIT = 0.2                   # two-pole gain against the measured one, up to unity
 
 SIDES = ("P", "N")
 SUMMING = ("XP", "XN")
@@ -92,6 +93,7 @@ class Amplifier:
     unity_hz: float
     first_pole_hz: float
     second_pole_hz: float
+    fit_error: float              # largest |fit / measured - 1| up to unity
     input_capacitance_f: float
 
     # OTA input noise density at e, V/sqrt(Hz)
@@ -337,7 +339,8 @@ einn    inn inna servo 0 -1
 edacp   dacp cm_src dsig 0 0.5
 edacn   dacn cm_src dsig 0 -0.5
 
-* first-stage outputs, held only in the last sweep
+* First-stage outputs, held only in the last sweep. A hold of a milliohm
+* stalls the solver at ss_cold, and one ohm moves them by 30 uV at most.
 rholdp  fsp holdp 1e15 noisy=0
 rholdn  fsn holdn 1e15 noisy=0
 vholdp  holdp 0 0
@@ -388,8 +391,8 @@ wrdata {prefix}_transfer.txt ein vout
 * first stage with its outputs held at the operating point
 alter vholdp dc = $hold_p
 alter vholdn dc = $hold_n
-alter rholdp = 1e-3
-alter rholdn = 1e-3
+alter rholdp = 1
+alter rholdn = 1
 destroy all
 dc vin {held_low} {held_high} {held_step}
 let ein = v(xp) - v(xn)
@@ -597,6 +600,22 @@ def two_poles(gain, unity, phase):
     return unity / np.tan(first), unity / np.tan(second)
 
 
+def fit_error(frequency, response, gain, first, second, unity):
+    """Largest relative error of the two-pole gain up to the unity-gain frequency.
+
+    A fit through unity alone can pass far from the measured gain lower down,
+    for example when a zero in the Miller branch leads the phase at unity.
+    """
+    below = frequency <= unity
+    model = gain / ((1 + 1j * frequency[below] / first) * (1 + 1j * frequency[below] / second))
+    error = float(np.max(np.abs(model / response[below] - 1)))
+    if error > FIT_LIMIT:
+        worst = frequency[below][np.argmax(np.abs(model / response[below] - 1))]
+        raise AmplifierError(f"the two-pole gain misses the measured one by {100 * error:.0f} % "
+                             f"at {worst:.3g} Hz")
+    return error
+
+
 @dataclass(frozen=True)
 class Line:
     """Admittances of one branch into the summing node, per side.
@@ -699,6 +718,7 @@ def characterise(stage_name, folder, header, cells):
     if stage_name not in STAGES:
         raise AmplifierError(f"no stage {stage_name}")
     stage = STAGES[stage_name]
+    folder = os.path.abspath(folder)
     with open(cells) as handle:
         text = handle.read()
 
@@ -762,6 +782,7 @@ def extract(stage_name, prefix, stdout, log):
 
     unity, phase = crossing(frequency, response)
     first_pole, second_pole = two_poles(gain, unity, phase)
+    error = fit_error(frequency, response, gain, first_pole, second_pole, unity)
 
     # noise: the resistors' share comes off at the input ports, the rest is referred to e
     noise_hz = grid(NOISE_START_HZ, NOISE_STOP_HZ, NOISE_PER_DECADE)
@@ -785,7 +806,7 @@ def extract(stage_name, prefix, stdout, log):
         first_stage_v=held_e, first_stage_a=held_current, transconductance_s=gm, tail_current_a=tail,
         transfer_v=e, transfer_out_v=v, dc_gain=gain, half_gain_v=half,
         response_hz=frequency, response=response, unity_hz=unity, first_pole_hz=first_pole,
-        second_pole_hz=second_pole, input_capacitance_f=input_capacitance,
+        second_pole_hz=second_pole, fit_error=error, input_capacitance_f=input_capacitance,
         noise_hz=noise_hz, noise_v=noise_v, noise_band_v=values["band"],
         noise_ota_band_v=band_rms(band_hz, np.sqrt(band_own)),
         input_ohm=input_ohm, dac_ohm=dac_ohm, capacitance_f=capacitance_f, zero_ohm=zero_ohm,

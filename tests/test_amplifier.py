@@ -180,6 +180,7 @@ def test_gain_and_poles(results, stage):
     assert result.unity_hz == pytest.approx(ideal_unity(), rel=3e-3)
     assert result.second_pole_hz == pytest.approx(SECOND_POLE, rel=1e-2)
     assert result.first_pole_hz == pytest.approx(FIRST_POLE, rel=1e-2)
+    assert result.fit_error < 1e-2
     low = result.response_hz < 1e8
     assert np.allclose(result.response[low], ideal_gain(result.response_hz[low]), rtol=1e-3)
 
@@ -287,6 +288,18 @@ def test_two_poles_from_unity(poles):
     assert abs(5000 / ((1 + 1j * unity / poles[0]) * (1 + 1j * unity / poles[1]))) == pytest.approx(1, rel=2e-3)
     assert first == pytest.approx(poles[0], rel=5e-3)
     assert second == pytest.approx(poles[1], rel=5e-3)
+
+
+def test_gain_with_a_zero_fails_the_fit():
+    # a zero below unity leaves enough lag for two poles that miss the gain lower down
+    frequency = amplifier.grid(1, 1e9, 20)
+    s = 2j * np.pi * frequency
+    response = 2000 * (1 + s / (2 * np.pi * 30e6)) / (
+        (1 + s / (2 * np.pi * 20e3)) * (1 + s / (2 * np.pi * 60e6)) * (1 + s / (2 * np.pi * 150e6)) ** 2)
+    unity, phase = amplifier.crossing(frequency, response)
+    first, second = amplifier.two_poles(2000, unity, phase)
+    with pytest.raises(amplifier.AmplifierError):
+        amplifier.fit_error(frequency, response, 2000, first, second, unity)
 
 
 def test_phase_lead_at_unity_fails():
