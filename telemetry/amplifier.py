@@ -47,7 +47,7 @@ SATURATED_SLOPE = 0.02            # of the transconductance, at the ends of the 
 FIT_POINTS = 9
 CONDITION_LIMIT = 1e12
 GAIN_AGREEMENT = 0.01             # AC against DC gain at the operating point
-FIT_LIMIT = 0.2                   # two-pole gain against the measured one, up to unity
+FIT_LIMIT = 0.2                   # fitted gain against the measured one
 
 SIDES = ("P", "N")
 SUMMING = ("XP", "XN")
@@ -91,9 +91,10 @@ class Amplifier:
     response_hz: np.ndarray
     response: np.ndarray
     unity_hz: float
-    first_pole_hz: float
+    gbw_hz: float                 # gain-bandwidth of the fitted lead-lag form
+    zero_hz: float                # inf without a zero
     second_pole_hz: float
-    fit_error: float              # largest |fit / measured - 1| up to unity
+    fit_error: float              # largest |fit / measured - 1| in the fitted band
     input_capacitance_f: float
 
     # OTA input noise density at e, V/sqrt(Hz)
@@ -581,39 +582,98 @@ def crossing(frequency, response):
     return float(np.exp(log_f)), float(phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
 
 
-def two_poles(gain, unity, phase):
-    """Poles of gain / ((1 + s/p1)(1 + s/p2)) with |A| = 1 and the given phase at unity.
+def simplex(function, start, step=0.1, iterations=400):
+    """Nelder-Mead minimum of function from start, with its value."""
+    points = [np.array(start, dtype=float)]
+    for k in range(len(start)):
+        corner = np.array(start, dtype=float)
+        corner[k] += step
+        points.append(corner)
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[k] for k in order]
+        values = [values[k] for k in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = function(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            grown = function(expanded)
+            points[-1], values[-1] = (expanded, grown) if grown < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            shrunk = function(contracted)
+            if shrunk < values[-1]:
+                points[-1], values[-1] = contracted, shrunk
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [function(point) for point in points]
+    k = int(np.argmin(values))
+    return points[k], values[k]
 
-    With a and b the two poles' phase lags, cos a cos b = 1/gain and a + b is
-    the total lag, which gives a - b in closed form.
+
+def lead_lag(frequency, response, gain):
+    """Fit of gain / (1 + s/p1) * (1 + s/z) / (1 + s/p2) with p1 = gbw / gain.
+
+    A Miller OTA whose nulling resistor exceeds 1/gm2 has a zero in the left
+    half-plane near its second pole, so the plain two-pole form misses its
+    gain. The search runs on a grid of gbw, z and p2 and keeps the smallest
+    largest relative error up to three times the frequency where the gain is
+    2, where z and p2 still show but the Miller branch's own feedthrough and
+    the poles beyond do not yet; z may be absent.
+    Returns gbw, z (inf when absent), p2 and that error.
     """
-    lag = -phase
-    if not 0 < lag < np.pi:
-        raise AmplifierError(f"phase {np.degrees(phase):.1f} deg at unity gain: no two-pole fit")
-    spread = 2 / gain - np.cos(lag)
-    if abs(spread) > 1:
-        raise AmplifierError(f"gain {gain:.1f} and phase {np.degrees(phase):.1f} deg fit no two poles")
-    difference = np.arccos(spread)
-    first, second = (lag + difference) / 2, (lag - difference) / 2
-    if second <= 0:
-        raise AmplifierError(f"phase {np.degrees(phase):.1f} deg at unity needs no second pole")
-    return unity / np.tan(first), unity / np.tan(second)
+    unity, _ = crossing(frequency, response)
+    two, _ = crossing(frequency, response / 2)
+    below = frequency <= 3 * two
+    f = frequency[below]
+    measured = response[below]
+    middle = (np.abs(measured) > 30) & (np.abs(measured) < gain / 30)
+    if np.count_nonzero(middle) < 3:
+        raise AmplifierError("too few points between the first pole and unity gain to read the gain-bandwidth")
+    estimate = float(np.median(np.abs(measured[middle]) * f[middle]))
 
+    s = 1j * f
 
-def fit_error(frequency, response, gain, first, second, unity):
-    """Largest relative error of the two-pole gain up to the unity-gain frequency.
+    def search(gbws, seconds, zeros):
+        best = (np.inf, None)
+        for gbw in gbws:
+            base = gain / (1 + s * gain / gbw)
+            for second in seconds:
+                lag = base / (1 + s / second)
+                fits = lag[None, :] * (1 + s[None, :] / zeros[:, None])
+                errors = np.max(np.abs(fits / measured[None, :] - 1), axis=1)
+                k = int(np.argmin(errors))
+                if errors[k] < best[0]:
+                    best = (float(errors[k]), (gbw, zeros[k], second))
+        return best
 
-    A fit through unity alone can pass far from the measured gain lower down,
-    for example when a zero in the Miller branch leads the phase at unity.
-    """
-    below = frequency <= unity
-    model = gain / ((1 + 1j * frequency[below] / first) * (1 + 1j * frequency[below] / second))
-    error = float(np.max(np.abs(model / response[below] - 1)))
+    def worst(point):
+        gbw, second = np.exp(point[:2])
+        fit = gain / (1 + s * gain / gbw) / (1 + s / second)
+        if len(point) == 3:
+            fit = fit * (1 + s / np.exp(point[2]))
+        return float(np.max(np.abs(fit / measured - 1)))
+
+    # coarse grid, then simplex searches without and with the zero
+    corners = unity * np.logspace(-1.0, 1.5, 26)
+    _, (gbw, zero, second) = search(estimate * np.logspace(-0.15, 0.15, 11), corners, np.append(corners, np.inf))
+    point, error = simplex(worst, np.log([gbw, second]))
+    best = (error, (float(np.exp(point[0])), np.inf, float(np.exp(point[1]))))
+    if np.isfinite(zero):
+        point, error = simplex(worst, np.log([gbw, second, zero]))
+
+        # the zero is kept only where it halves the error of the plain two poles
+        if error < 0.5 * best[0] and best[0] > 0.01:
+            best = (error, (float(np.exp(point[0])), float(np.exp(point[2])), float(np.exp(point[1]))))
+    error, (gbw, zero, second) = best
     if error > FIT_LIMIT:
-        worst = frequency[below][np.argmax(np.abs(model / response[below] - 1))]
-        raise AmplifierError(f"the two-pole gain misses the measured one by {100 * error:.0f} % "
-                             f"at {worst:.3g} Hz")
-    return error
+        raise AmplifierError(f"the lead-lag gain misses the measured one by {100 * error:.0f} % "
+                             f"up to {3 * two:.3g} Hz")
+    return float(gbw), float(zero), float(second), error
 
 
 @dataclass(frozen=True)
@@ -780,9 +840,8 @@ def extract(stage_name, prefix, stdout, log):
     _, (held_e, held_current) = read_table(f"{prefix}_held.txt", 2, scale=sweep(-HELD_SPAN, HELD_SPAN, HELD_STEP))
     gm, tail = first_stage(held_e, held_current)
 
-    unity, phase = crossing(frequency, response)
-    first_pole, second_pole = two_poles(gain, unity, phase)
-    error = fit_error(frequency, response, gain, first_pole, second_pole, unity)
+    unity, _ = crossing(frequency, response)
+    gbw, zero, second_pole, error = lead_lag(frequency, response, gain)
 
     # noise: the resistors' share comes off at the input ports, the rest is referred to e
     noise_hz = grid(NOISE_START_HZ, NOISE_STOP_HZ, NOISE_PER_DECADE)
@@ -805,8 +864,8 @@ def extract(stage_name, prefix, stdout, log):
         stage=stage_name, temperature_c=celsius,
         first_stage_v=held_e, first_stage_a=held_current, transconductance_s=gm, tail_current_a=tail,
         transfer_v=e, transfer_out_v=v, dc_gain=gain, half_gain_v=half,
-        response_hz=frequency, response=response, unity_hz=unity, first_pole_hz=first_pole,
-        second_pole_hz=second_pole, fit_error=error, input_capacitance_f=input_capacitance,
+        response_hz=frequency, response=response, unity_hz=unity, gbw_hz=gbw,
+        zero_hz=zero, second_pole_hz=second_pole, fit_error=error, input_capacitance_f=input_capacitance,
         noise_hz=noise_hz, noise_v=noise_v, noise_band_v=values["band"],
         noise_ota_band_v=band_rms(band_hz, np.sqrt(band_own)),
         input_ohm=input_ohm, dac_ohm=dac_ohm, capacitance_f=capacitance_f, zero_ohm=zero_ohm,

@@ -20,9 +20,9 @@ Second integrator, with Rz in series with C2 (capacitor voltage q):
 
 Each two-stage OTA is its first stage's current I(e) into an effective Miller
 capacitance, whose node m follows the static transfer v = F(e) at DC, and a
-second pole p2 between m and the output:
+second pole p2 with a zero z between m and the output:
 
-    Cc dm/dt = I(e + en) - I(F^-1(m)),  dv/dt = p2 (m - v)
+    Cc dm/dt = I(e + en) - I(F^-1(m)),  dv/dt = p2 (m - v) + (p2/z) dm/dt
 
 so I(e) saturating at the tail current slews the integrator, and the gain of
 F falling towards the rails compresses and clips it. An ideal OTA holds e at
@@ -68,6 +68,7 @@ class Amplifier:
     transfer_out_v: np.ndarray = field(default_factory=lambda: np.zeros(2))
     miller_f: float = 0.0             # effective Miller capacitance
     second_pole_hz: float = 0.0
+    zero_hz: float = math.inf         # left half-plane zero of the Miller branch
     half_gain_v: float = math.inf     # output level at half the incremental gain
     noise_hz: np.ndarray = field(default_factory=lambda: np.zeros(0))
     noise_v: np.ndarray = field(default_factory=lambda: np.zeros(0))   # V/sqrt(Hz) at e
@@ -152,7 +153,7 @@ def ideal_parameters(real, conditions=loop.Conditions(), capacitance_f=1e-12):
 # ------------------------------------------------------------------------------
 
 # stage vector
-IDEAL, RIN, RD, CAP, RZ, CP, CC, POLE = range(8)
+IDEAL, RIN, RD, CAP, RZ, CP, CC, POLE, LEAD = range(9)
 # state vector
 E1, M1, V1, E2, M2, V2, Q2 = range(7)
 # noise rows
@@ -163,9 +164,10 @@ def stage_vector(stage):
     amplifier = stage.amplifier
     if amplifier.ideal:
         return np.array([1.0, stage.input_ohm, stage.dac_ohm, stage.capacitance_f, stage.zero_ohm,
-                         0.0, 0.0, 0.0])
+                         0.0, 0.0, 0.0, 0.0])
     return np.array([0.0, stage.input_ohm, stage.dac_ohm, stage.capacitance_f, stage.zero_ohm,
-                     stage.summing_f, amplifier.miller_f, 2 * math.pi * amplifier.second_pole_hz])
+                     stage.summing_f, amplifier.miller_f, 2 * math.pi * amplifier.second_pole_hz,
+                     amplifier.second_pole_hz / amplifier.zero_hz])
 
 
 @njit(cache=True)
@@ -197,7 +199,7 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
         current = (u + noise[N_IN1] - e1) / first[RIN] + (vd1 + noise[N_D1] - e1) / first[RD]
         held = _lookup(m1, tables1[2:4])
         rate[M1] = (_lookup(e1 + noise[N_OTA1], tables1[0:2]) - _lookup(held, tables1[0:2])) / first[CC]
-        rate[V1] = first[POLE] * (m1 - v1)
+        rate[V1] = first[POLE] * (m1 - v1) + first[LEAD] * rate[M1]
         rate[E1] = (current - first[CAP] * rate[V1]) / (first[CAP] + first[CP])
 
     # second integrator
@@ -212,7 +214,7 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
         current = (v1 + noise[N_IN2] - e2) / second[RIN] + (vd2 + noise[N_D2] - e2) / second[RD]
         held = _lookup(m2, tables2[2:4])
         rate[M2] = (_lookup(e2 + noise[N_OTA2], tables2[0:2]) - _lookup(held, tables2[0:2])) / second[CC]
-        rate[V2] = second[POLE] * (m2 - v2)
+        rate[V2] = second[POLE] * (m2 - v2) + second[LEAD] * rate[M2]
         rate[Q2] = branch / second[CAP]
         rate[E2] = (current - branch) / second[CP]
 
@@ -369,19 +371,23 @@ class Record:
 
 
 def fastest_rate(parameters):
-    """Largest eigenvalue estimate of the loop, per second."""
-    rates = [0.0]
-    for stage in (parameters.first, parameters.second):
-        amplifier = stage.amplifier
-        if amplifier.ideal:
-            continue
-        rates.append(2 * math.pi * amplifier.second_pole_hz)
-        rates.append(amplifier.transconductance_s / amplifier.miller_f)
-    second = parameters.second
-    if not second.amplifier.ideal:
-        parallel = 1.0 / (1 / second.input_ohm + 1 / second.dac_ohm + 1 / second.zero_ohm)
-        rates.append(1.0 / (parallel * second.summing_f))
-    return max(rates)
+    """Largest eigenvalue magnitude of the loop linearised at rest, per second."""
+    first, second = stage_vector(parameters.first), stage_vector(parameters.second)
+    tables1 = amplifier_tables(parameters.first.amplifier)
+    tables2 = amplifier_tables(parameters.second.amplifier)
+    quiet = np.zeros(6)
+
+    def rate(state):
+        result = np.zeros(7)
+        _derivative(state, result, 0.0, 0.0, 0.0, quiet, first, second, tables1, tables2)
+        return result
+
+    jacobian = np.zeros((7, 7))
+    for column in range(7):
+        step = np.zeros(7)
+        step[column] = 1e-7
+        jacobian[:, column] = (rate(step) - rate(-step)) / 2e-7
+    return float(np.max(np.abs(np.linalg.eigvals(jacobian))))
 
 
 def steps_per_period(parameters):
@@ -534,9 +540,9 @@ def figures(parameters, seeds=SEEDS, points=RECORD_POINTS, duty=0.5):
 SOURCE_OHM = 1e3                  # bench source, per side, in series with Rin
 
 
-def miller_capacitance(transconductance, unity_hz, pole_hz):
-    """Effective Miller capacitance of a two-pole OTA that crosses unity at unity_hz."""
-    return transconductance / (2 * math.pi * unity_hz * math.hypot(1.0, unity_hz / pole_hz))
+def miller_capacitance(transconductance, gbw_hz):
+    """Effective Miller capacitance of an OTA of the given gain-bandwidth."""
+    return transconductance / (2 * math.pi * gbw_hz)
 
 
 def rising(values):
@@ -555,8 +561,9 @@ def model_amplifier(measured):
         first_stage_a=np.asarray(measured.first_stage_a, float),
         transfer_v=np.asarray(measured.transfer_v, float),
         transfer_out_v=rising(measured.transfer_out_v),
-        miller_f=miller_capacitance(transconductance, measured.unity_hz, measured.second_pole_hz),
+        miller_f=miller_capacitance(transconductance, measured.gbw_hz),
         second_pole_hz=measured.second_pole_hz,
+        zero_hz=measured.zero_hz,
         half_gain_v=measured.half_gain_v,
         noise_hz=np.asarray(measured.noise_hz, float),
         noise_v=np.asarray(measured.noise_v, float))
@@ -609,7 +616,9 @@ def parameter_lines(parameters):
             (f"{name}_transconductance_us", amplifier.transconductance_s * 1e6),
             (f"{name}_tail_ua", 1e6 * 0.5 * (amplifier.first_stage_a[-1] - amplifier.first_stage_a[0])),
             (f"{name}_miller_pf", amplifier.miller_f * 1e12),
+            (f"{name}_gbw_mhz", amplifier.transconductance_s / (2 * math.pi * amplifier.miller_f) / 1e6),
             (f"{name}_second_pole_mhz", amplifier.second_pole_hz / 1e6),
+            (f"{name}_zero_mhz", amplifier.zero_hz / 1e6),
             (f"{name}_dc_gain_db", 20 * math.log10(slope_at_zero(amplifier.transfer_v, amplifier.transfer_out_v))),
             (f"{name}_half_gain_v", amplifier.half_gain_v),
             (f"{name}_noise_1khz_nv", 1e9 * float(np.interp(1e3, amplifier.noise_hz, amplifier.noise_v))),

@@ -178,9 +178,9 @@ def test_transfer(results, stage):
 def test_gain_and_poles(results, stage):
     result = results[stage]
     assert result.unity_hz == pytest.approx(ideal_unity(), rel=3e-3)
-    assert result.second_pole_hz == pytest.approx(SECOND_POLE, rel=1e-2)
-    assert result.first_pole_hz == pytest.approx(FIRST_POLE, rel=1e-2)
-    assert result.fit_error < 1e-2
+    assert result.second_pole_hz == pytest.approx(SECOND_POLE, rel=0.05)
+    assert result.gbw_hz == pytest.approx(FIRST_POLE * DC_GAIN, rel=1e-2)
+    assert result.fit_error < 2e-2
     low = result.response_hz < 1e8
     assert np.allclose(result.response[low], ideal_gain(result.response_hz[low]), rtol=1e-3)
 
@@ -279,32 +279,35 @@ def test_falling_transfer_fails():
 
 
 @pytest.mark.parametrize("poles", [(3e3, 25e6), (800.0, 9e6)])
-def test_two_poles_from_unity(poles):
+def test_lead_lag_of_two_poles(poles):
     frequency = amplifier.grid(1, 1e9, 20)
     s = 2j * np.pi * frequency
     response = 5000 / ((1 + s / (2 * np.pi * poles[0])) * (1 + s / (2 * np.pi * poles[1])))
-    unity, phase = amplifier.crossing(frequency, response)
-    first, second = amplifier.two_poles(5000, unity, phase)
-    assert abs(5000 / ((1 + 1j * unity / poles[0]) * (1 + 1j * unity / poles[1]))) == pytest.approx(1, rel=2e-3)
-    assert first == pytest.approx(poles[0], rel=5e-3)
-    assert second == pytest.approx(poles[1], rel=5e-3)
+    gbw, zero, second, error = amplifier.lead_lag(frequency, response, 5000)
+    assert gbw == pytest.approx(5000 * poles[0], rel=0.02)
+    assert second == pytest.approx(poles[1], rel=0.1)
+    assert zero > 10 * second
+    assert error < 0.03
 
 
-def test_gain_with_a_zero_fails_the_fit():
-    # a zero below unity leaves enough lag for two poles that miss the gain lower down
+def test_lead_lag_finds_a_zero():
+    # a Miller zero in the left half-plane leads the phase near unity
     frequency = amplifier.grid(1, 1e9, 20)
     s = 2j * np.pi * frequency
-    response = 2000 * (1 + s / (2 * np.pi * 30e6)) / (
-        (1 + s / (2 * np.pi * 20e3)) * (1 + s / (2 * np.pi * 60e6)) * (1 + s / (2 * np.pi * 150e6)) ** 2)
-    unity, phase = amplifier.crossing(frequency, response)
-    first, second = amplifier.two_poles(2000, unity, phase)
-    with pytest.raises(amplifier.AmplifierError):
-        amplifier.fit_error(frequency, response, 2000, first, second, unity)
+    response = 2000 * (1 + s / (2 * np.pi * 45e6)) / ((1 + s / (2 * np.pi * 24e3)) * (1 + s / (2 * np.pi * 60e6)))
+    gbw, zero, second, error = amplifier.lead_lag(frequency, response, 2000)
+    assert gbw == pytest.approx(48e6, rel=0.03)
+    assert zero == pytest.approx(45e6, rel=0.1)
+    assert second == pytest.approx(60e6, rel=0.1)
+    assert error < 0.03
 
 
-def test_phase_lead_at_unity_fails():
+def test_gain_no_lead_lag_fits_fails():
+    frequency = amplifier.grid(1, 1e9, 20)
+    s = 2j * np.pi * frequency
+    response = 2000 / ((1 + s / (2 * np.pi * 20e3)) * (1 + s / (2 * np.pi * 2e6)) ** 3)
     with pytest.raises(amplifier.AmplifierError):
-        amplifier.two_poles(1000, 50e6, np.radians(-70))
+        amplifier.lead_lag(frequency, response, 2000)
 
 
 def test_negative_gain_fails():
