@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-png test sizing sweep tone tone-fine model-validation crossings mismatch run-tt signoff clean
+.PHONY: all netlist layout layout-png plots test sizing sweep tone tone-fine model-validation crossings mismatch run-tt signoff clean
 
 all: netlist layout
 
@@ -42,6 +42,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/integrator_first.gds doc/layout_integrator_first.png
+
+# datasheet curves from the last signoff run of the modulator
+plots:
+	$(PYTHON) doc/plots.py build/signoff/modulator doc
 
 # ------------------------------------------------------------------------------
 # Loop and sizing
