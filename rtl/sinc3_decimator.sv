@@ -2,12 +2,14 @@
 // sinc3_decimator.sv   third-order CIC decimator, 128 to 1
 // ------------------------------------------------------------------------------
 
+// data holds a two's complement word but is declared unsigned, because
+// OpenSTA's Verilog reader refuses a signed port in the synthesised netlist.
 module sinc3_decimator (
-    input  logic               clk,
-    input  logic               rst_n,
-    input  logic               bit_in,
-    output logic signed [15:0] data,
-    output logic               valid
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        bit_in,
+    output logic [15:0] data,
+    output logic        valid
 );
 
     localparam int RATIO = 128;
