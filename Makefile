@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-png test sizing sweep tone tone-fine crossings mismatch run-tt signoff clean
+.PHONY: all netlist layout layout-png test sizing sweep tone tone-fine crossings mismatch run-tt decimator signoff clean
 
 all: netlist layout
 
@@ -86,6 +86,21 @@ mismatch: netlist
 	@echo "30 mismatch samples of modulator_dc and both stability benches at tt: about 40 minutes on 6 cores"
 	-$(MISMATCH_RUN)
 	$(PYTHON) -m telemetry.record "Mismatch at the typical corner" build/mismatch doc/mismatch.rst "make mismatch"
+
+# ------------------------------------------------------------------------------
+# Decimator
+# ------------------------------------------------------------------------------
+
+DECIMATOR_RUN := build/decimator
+
+# the flow resumes from stale stages, so its folder is emptied first
+decimator:
+	@mkdir -p $(DECIMATOR_RUN)
+	SIGNOFF_DIR=$(DECIMATOR_RUN)/bench $(PYTHON) -m telemetry.decimator bench
+	SIGNOFF_DIR=$(DECIMATOR_RUN)/reset $(PYTHON) -m telemetry.decimator reset
+	rm -rf $(DECIMATOR_RUN)/flow
+	@echo "decimator_flow: the stock flow on sky130hd and both corners' timing, about 3 minutes on 2 cores"
+	SIGNOFF_DIR=$(DECIMATOR_RUN)/flow $(PYTHON) -m telemetry.decimator flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
