@@ -26,6 +26,7 @@ module sinc3_decimator (
         if (!rst_n) release_sync <= 2'b00;
         else        release_sync <= {release_sync[0], 1'b1};
 
+    // The first edge out of reset is the third rising edge after rst_n rises
     assign reset_n = release_sync[1];
 
     // --------------------------------------------------------------------------
@@ -34,14 +35,14 @@ module sinc3_decimator (
 
     // The sum S of the sinc3 weights over the bits lies in 0 .. 2^21, so every
     // register wraps modulo 2^22 and the comb output is S itself.
-    logic        [WIDTH-1:0] integ1, integ2, integ3;
+    logic        [WIDTH-1:0] integrator1, integrator2, integrator3;
     logic        [WIDTH-1:0] delay1, delay2, delay3;
     logic        [WIDTH-1:0] comb1, comb2, comb3;
     logic signed [WIDTH:0]   centred;
     logic signed [WIDTH-5:0] rounded;
     logic signed [15:0]      word;
 
-    assign comb1 = integ3 - delay1;
+    assign comb1 = integrator3 - delay1;
     assign comb2 = comb1 - delay2;
     assign comb3 = comb2 - delay3;
 
@@ -60,25 +61,26 @@ module sinc3_decimator (
 
     assign strobe = (phase == 7'(RATIO - 1));
 
+    // A word loaded on edge e weighs the bits sampled up to edge e - 3.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            integ1 <= '0;
-            integ2 <= '0;
-            integ3 <= '0;
-            delay1 <= '0;
-            delay2 <= '0;
-            delay3 <= '0;
-            phase  <= '0;
-            data   <= '0;
-            valid  <= 1'b0;
+            integrator1 <= '0;
+            integrator2 <= '0;
+            integrator3 <= '0;
+            delay1      <= '0;
+            delay2      <= '0;
+            delay3      <= '0;
+            phase       <= '0;
+            data        <= '0;
+            valid       <= 1'b0;
         end else begin
-            integ1 <= integ1 + {{(WIDTH - 1){1'b0}}, bit_in};
-            integ2 <= integ2 + integ1;
-            integ3 <= integ3 + integ2;
-            phase  <= phase + 7'd1;
-            valid  <= strobe;
+            integrator1 <= integrator1 + {{(WIDTH - 1){1'b0}}, bit_in};
+            integrator2 <= integrator2 + integrator1;
+            integrator3 <= integrator3 + integrator2;
+            phase       <= phase + 7'd1;
+            valid       <= strobe;
             if (strobe) begin
-                delay1 <= integ3;
+                delay1 <= integrator3;
                 delay2 <= comb1;
                 delay3 <= comb2;
                 data   <= word;
