@@ -75,14 +75,48 @@ integrator_first is the same as at 108a8b5.
 | Integrating capacitance below the uniform budget (stretch) | at least 30 % | 35.5 % | | tt |
 | integrator_first DRC (KLayout and Magic full rules), LVS | zero errors, match | | 0 errors, match | |
 | SNDR, SFDR, swing margin, model agreement | | | not measured | the behavioural model is not built yet |
-| Decimator rows | | | not measured | the decimator is not built yet |
 
 The sign-off of the modulator ends SIGNOFF OPEN, with every failing item a row
 or part listed in `signoff/pending`, which `.ci/run` prints. The sign-off of
-integrator_first ends SIGNOFF PASS. The three planted faults are caught: a slipped
+integrator_first ends SIGNOFF PASS. The four planted faults are caught: a slipped
 Miller unit size in OTA2 (phase margin 31° at tt) and a C1 column wired to the
 wrong side of the drawn integrator (LVS), with the OTA1 Miller slip of the
-schematic caught by LVS as well.
+schematic caught by LVS as well, and a decimator rounding offset one bit high
+(144 of 270 words wrong).
+
+The sinc3 decimator (`rtl/sinc3_decimator.sv`) is a third-order CIC filter that
+decimates the bitstream by 128 with 22-bit registers. For a stream mean m its
+word is round((2m - 1) 32768) in two's complement, and all ones is held at
+32767. It leaves reset on the third rising edge after rst_n rises, and a word
+loaded on edge e weighs the bits sampled up to edge e - 3. Its ports are listed
+below.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | 5.12 MHz clock, DOUT sampled on its rising edge |
+| `rst_n` | input | reset, asserted asynchronously and released through a two-stage synchroniser |
+| `bit_in` | input | modulator bitstream (DOUT) |
+| `data[15:0]` | output | 16-bit word at 40 kS/s |
+| `valid` | output | high for one clock in 128, with each new word |
+
+The testbench compares every word after reset with a direct sum of the last 382
+bits under the sinc3 weights. Its stimulus is the ideal loop of the chosen
+design at -6 dBFS and 5 kHz, at +0.4 V and -0.4 V DC, then all ones, all zeros
+and an alternating pattern after a reset in mid-word. The figures below were
+made by `make decimator` at commit 562e93b, and equal those of `signoff sim` on
+the three benches.
+
+| Row | Limit | Value |
+|---|---|---|
+| Words compared with the reference model | at least 256 | 270 |
+| Words that differ from the reference model | at most 0 | 0 |
+| Output bits unknown after reset, six words watched | at most 0 | 0 |
+| Worst setup or hold slack at ss_100C_1v60, 5 % derate | at least 0 ns | 1.08 ns |
+| Worst setup or hold slack at ff_n40C_1v95, 5 % derate | at least 0 ns | 0.16 ns |
+| Detailed-routing violations | at most 0 | 0 |
+
+The routed block holds 1,473 cells (158 flip-flops and 194 timing-repair buffers) with
+12,996 µm² of cell area in a 26,047 µm² die.
 
 The transition row holds the charge that every DAC transition adds whatever
 its direction, as a time of full-scale DAC current. Its bound of 14 ps keeps
@@ -132,7 +166,8 @@ the plan in `doc/design_review.rst`.
 ## 3. Set-up
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command
+`$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest, and the sign-off command
 `signoff`. Only a run of
 `signoff run signoff/modulator.toml` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in
@@ -157,6 +192,8 @@ the loop sweep (`doc/loop_sweep.rst`, about 10 minutes on two cores) and
 CORNER=ss_cold` runs the transistor tone record (about 2.5 CPU hours, and
 `make tone-fine` the same at reltol = 1e-4), `make crossings` the block benches
 at the crossings (about 5 minutes on four cores) and `make mismatch` the 30
-mismatch samples (about 35 minutes on six cores beside other runs). `.ci/run` builds everything
+mismatch samples (about 35 minutes on six cores beside other runs). `make
+decimator` runs the decimator's testbench, reset test and flow into
+`build/decimator/` (about 3 minutes on two cores). `.ci/run` builds everything
 from a clean clone, runs the tests and `signoff run` on each configuration,
 and prints `signoff/pending`.
