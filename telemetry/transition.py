@@ -41,6 +41,10 @@ class FitError(ValueError):
     """The samples or decisions cannot be fitted."""
 
 
+class SimulationError(RuntimeError):
+    """ngspice failed on the bench's deck."""
+
+
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
@@ -272,11 +276,8 @@ def read_samples(path, held, vdd):
     return output
 
 
-def run():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    cells = os.environ["SIGNOFF_NETLIST"]
+def samples(folder, header, cells, vdd):
+    """Differential output of integrator_first at every sample instant."""
     with open(cells) as handle:
         text = handle.read()
 
@@ -288,11 +289,29 @@ def run():
     with open(os.path.join(folder, "transition.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
-        print(f"ngspice failed on {path}", file=sys.stderr)
+        raise SimulationError(f"ngspice failed on {path}")
+
+    return read_samples(os.path.join(folder, "transition.txt"), held, vdd)
+
+
+def measure(folder, header, cells, vdd):
+    """Fit of the bench's fitted periods, simulated in folder."""
+    return fit(samples(folder, header, cells, vdd)[SETTLE:], held_decisions()[SETTLE:])
+
+
+def run():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = os.environ["SIGNOFF_NETLIST"]
+
+    try:
+        output = samples(folder, header, cells, vdd)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
         return 1
 
-    output = read_samples(os.path.join(folder, "transition.txt"), held, vdd)
-    result = fit(output[SETTLE:], held[SETTLE:])
+    result = fit(output[SETTLE:], held_decisions()[SETTLE:])
     print(f"transition_ps = {1e12 * result.transition_time(PERIOD):.2f}")
     print(f"old_mv = {1e3 * result.old:.4f}")
     print(f"new_mv = {1e3 * result.new:.4f}")
