@@ -1,0 +1,398 @@
+# ------------------------------------------------------------------------------
+# test_comparator.py   readers, searches and decks of the comparator bench
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from telemetry import comparator
+
+PERIOD = comparator.PERIOD
+VDD = 1.8
+
+
+# ------------------------------------------------------------------------------
+# Crossings and decisions
+# ------------------------------------------------------------------------------
+
+def triangle():
+    """0 V at 0, 1 V at 10 ns, 0 V at 20 ns, 1 V at 30 ns."""
+    return np.array([0.0, 10e-9, 20e-9, 30e-9]), np.array([0.0, 1.0, 0.0, 1.0])
+
+
+def test_crossing_times_and_directions():
+    time, values = triangle()
+    assert comparator.crossing(time, values, 0.25, 0.0, 40e-9, 1) == pytest.approx(2.5e-9)
+    assert comparator.crossing(time, values, 0.25, 0.0, 40e-9, -1) == pytest.approx(17.5e-9)
+    assert comparator.crossing(time, values, 0.75, 10e-9, 40e-9, 1) == pytest.approx(27.5e-9)
+
+
+def test_crossing_outside_the_window_is_none():
+    time, values = triangle()
+    assert comparator.crossing(time, values, 0.25, 3e-9, 17e-9, 1) is None
+    assert comparator.crossing(time, values, 1.5, 0.0, 40e-9, 1) is None
+
+
+def test_decisions_follow_q():
+    time = np.array([0.0, 10e-9, 11e-9, 20e-9])
+    q = np.array([0.0, 0.0, VDD, VDD])
+    qb = VDD - q
+    assert comparator.decisions_at(time, q, qb, np.array([5e-9, 15e-9]), VDD).tolist() == [0, 1]
+
+
+@pytest.mark.parametrize("q, qb", [(0.9, 0.9), (1.8, 1.8), (0.0, 0.0)])
+def test_undecided_q_fails(q, qb):
+    time = np.array([0.0, 20e-9])
+    with pytest.raises(comparator.MeasureError):
+        comparator.decisions_at(time, np.full(2, q), np.full(2, qb), np.array([5e-9]), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Threshold
+# ------------------------------------------------------------------------------
+
+def approximation(level, steps=comparator.SEARCH_STEPS, first=comparator.FIRST_STEP):
+    """Trials and decisions of the bench's search against an ideal threshold."""
+    state, inputs, decided = 0.0, [], []
+    for step in range(steps):
+        inputs.append(state)
+        decided.append(int(state > level))
+        state += (-1 if decided[-1] else 1) * first * 2.0**-step
+    return np.array(inputs), np.array(decided)
+
+
+@pytest.mark.parametrize("level", [1.3452e-3, -4.7389e-3, 2.5e-8, -25e-3])
+def test_threshold_is_found(level):
+    assert comparator.threshold(*approximation(level)) == pytest.approx(level, abs=0.1e-6)
+
+
+def test_threshold_beyond_the_search_fails():
+    with pytest.raises(comparator.MeasureError, match="outside"):
+        comparator.threshold(*approximation(40e-3))
+
+
+def test_short_search_is_refused():
+    with pytest.raises(comparator.MeasureError, match="bracketed"):
+        comparator.threshold(*approximation(1e-3, steps=12))
+
+
+def test_decisions_against_the_input_fail():
+    inputs, decided = approximation(1e-3)
+    with pytest.raises(comparator.MeasureError):
+        comparator.threshold(inputs, 1 - decided)
+
+
+@pytest.mark.parametrize("bad", [
+    lambda inputs, decided: (inputs[:-1], decided),
+    lambda inputs, decided: (np.where(np.arange(len(inputs)) == 4, np.nan, inputs), decided),
+    lambda inputs, decided: (inputs, np.where(np.arange(len(decided)) == 2, 2, decided)),
+])
+def test_garbled_trials_fail(bad):
+    with pytest.raises(comparator.MeasureError):
+        comparator.threshold(*bad(*approximation(1e-3)))
+
+
+def test_hysteresis_is_positive_when_it_favours_the_previous_decision():
+    # after a 0 the input must rise further to give a 1
+    offset, hysteresis = comparator.offset_and_hysteresis(1.2e-3, 0.8e-3)
+    assert offset == pytest.approx(1.0e-3) and hysteresis == pytest.approx(0.2e-3)
+    offset, hysteresis = comparator.offset_and_hysteresis(0.8e-3, 1.2e-3)
+    assert offset == pytest.approx(1.0e-3) and hysteresis == pytest.approx(-0.2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+class Waves:
+    """Piecewise-linear signals, written on the union of their corners."""
+
+    def __init__(self):
+        self.signals = {}
+
+    def add(self, name, corners):
+        self.signals[name] = np.array(sorted(corners))
+
+    def steps(self, name, start, changes, ramp=10e-12):
+        """Level start, then each (time, level) reached over ramp centred on time."""
+        corners, level = [(0.0, start)], start
+        for time, new in changes:
+            corners += [(time - ramp / 2, level), (time + ramp / 2, new)]
+            level = new
+        self.add(name, corners)
+
+    def write(self, path, names, stop):
+        time = np.unique(np.concatenate([[0.0, stop]] + [corners[:, 0] for corners in self.signals.values()]))
+        time = time[time <= stop]
+        columns = [np.interp(time, *self.signals[name].T) for name in names]
+        np.savetxt(path, np.column_stack([time] + columns), fmt="%.12e")
+
+
+def search_file(path, after_zero, after_one, steps=comparator.SEARCH_STEPS):
+    """The search bench's waveforms for a comparator with the given thresholds."""
+    edges = comparator.edge_times(4 * steps + 1)
+    states = {0: 0.0, 1: 0.0}
+    inputs, decisions = [], []
+    previous = 1
+    for index in range(4 * steps):
+        kind, trial = index % 4, index // 4
+        if kind in (0, 2):
+            value = comparator.PRESET * (1 if kind == 2 else -1)
+        else:
+            which = 0 if kind == 1 else 1
+            value = states[which]
+        level = after_zero if previous == 0 else after_one
+        decision = int(value > level)
+        if kind in (1, 3):
+            which = 0 if kind == 1 else 1
+            states[which] += (-1 if decision else 1) * comparator.FIRST_STEP * 2.0**-trial
+        inputs.append(value)
+        decisions.append(decision)
+        previous = decision
+
+    waves = Waves()
+    waves.steps("diff", inputs[0], [(edge - comparator.INPUT_LEAD, value) for edge, value in zip(edges[1:], inputs[1:])],
+                ramp=1e-9)
+    falls = [(edge + PERIOD / 2 + 0.5e-9, VDD * decision) for edge, decision in zip(edges, decisions)]
+    waves.steps("q", VDD, falls, ramp=50e-12)
+    waves.steps("qb", 0.0, [(time, VDD - level) for time, level in falls], ramp=50e-12)
+    waves.write(path, ["diff", "q", "qb"], edges[-1])
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(1.35e-3, 1.25e-3), (-4.70e-3, -4.78e-3), (2e-3, 2.2e-3)])
+def test_search_file_gives_both_thresholds(tmp_path, after_zero, after_one):
+    search_file(tmp_path / "search.txt", after_zero, after_one)
+    found = comparator.read_search(tmp_path / "search.txt", VDD)
+    assert found == pytest.approx((after_zero, after_one), abs=0.1e-6)
+
+
+def test_search_file_cut_short_fails(tmp_path):
+    search_file(tmp_path / "search.txt", 1e-3, 1e-3)
+    rows = (tmp_path / "search.txt").read_text().splitlines()
+    (tmp_path / "search.txt").write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    with pytest.raises(comparator.MeasureError):
+        comparator.read_search(tmp_path / "search.txt", VDD)
+
+
+def test_failed_preset_is_caught(tmp_path):
+    # a threshold below the preset to 0 leaves every decision at 1
+    search_file(tmp_path / "search.txt", -60e-3, -60e-3)
+    with pytest.raises(comparator.MeasureError, match="preset"):
+        comparator.read_search(tmp_path / "search.txt", VDD)
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n", "0 1 2 3\nnot a number\n", "0 1 2 3\n1e-9 nan 0 1\n",
+                                  "1e-9 0 0 1\n0 0 0 1\n"])
+def test_garbled_table_fails(tmp_path, text):
+    (tmp_path / "run.txt").write_text(text)
+    with pytest.raises(comparator.MeasureError):
+        comparator.read_table(tmp_path / "run.txt", 3)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        comparator.read_table(tmp_path / "run.txt", 3)
+
+
+# ------------------------------------------------------------------------------
+# Sweep
+# ------------------------------------------------------------------------------
+
+REFP, REFN = 1.299, 0.501
+SWITCH = {"d1n": 1100.0, "d1p": 1250.0, "d2n": 900.0, "d2p": 1000.0}
+CURRENT = {"d1": 2e-6, "d2": 1.5e-6}
+
+
+def latch_time(amplitude):
+    return 0.65e-9 + 24e-12 * np.log(0.1 / amplitude)
+
+
+def dac_time(amplitude, decision):
+    return PERIOD / 2 + (0.73e-9 if decision else 0.72e-9) + 1e-12 * np.log10(0.1 / amplitude) * (1 if decision else 4)
+
+
+def sweep_file(path, late=None):
+    """Sweep waveforms with known times; the amplitude late misses its falling edge."""
+    inputs = comparator.sweep_inputs()
+    edges = comparator.edge_times(len(inputs) + 1)
+    decisions = (inputs > 0).astype(int)
+    waves = Waves()
+
+    clock = [(0.0, 0.0)]
+    for edge in edges:
+        clock += [(edge, 0.0), (edge + 1e-9, VDD), (edge + PERIOD / 2, VDD), (edge + PERIOD / 2 + 1e-9, 0.0)]
+    waves.add("clk", clock)
+
+    sq, sqb, q, outputs = [], [], [], {net: [] for net in SWITCH}
+    for index, (edge, decision) in enumerate(zip(edges, decisions)):
+        amplitude = abs(inputs[index])
+        crossing = edge + 0.5e-9
+        latch = latch_time(amplitude)
+        dac = dac_time(amplitude, decision)
+        if late is not None and amplitude == late:
+            latch, dac = PERIOD / 2 + 1e-9, PERIOD + 1e-9
+        # the output that rises settles first
+        first, second = (crossing + latch - 30e-12, crossing + latch) if decision else (crossing + latch, crossing + latch - 30e-12)
+        sq.append((first, VDD * decision))
+        sqb.append((second, VDD * (1 - decision)))
+        q.append((crossing + dac - 0.4e-9, VDD * decision))
+        for net in SWITCH:
+            high = net.endswith("n") == bool(decision)
+            current = CURRENT[net[:2]] * (1 if high else -1)
+            level = (REFP if high else REFN) - SWITCH[net] * current
+            outputs[net].append((crossing + dac, level))
+
+    start = {net: (REFN + SWITCH[net] * CURRENT[net[:2]]) if net.endswith("n") else (REFP - SWITCH[net] * CURRENT[net[:2]])
+             for net in SWITCH}
+    waves.steps("sq", 0.0, sq)
+    waves.steps("sqb", VDD, sqb)
+    waves.steps("q", 0.0, q)
+    waves.steps("qb", VDD, [(time, VDD - level) for time, level in q])
+    for net in SWITCH:
+        waves.steps(net, start[net], outputs[net])
+        high = [(time, CURRENT[net[:2]] * (1 if level > 0.9 else -1)) for time, level in outputs[net]]
+        waves.steps("i_" + net, -CURRENT[net[:2]] if net.endswith("n") else CURRENT[net[:2]], high)
+    waves.add("refp", [(0.0, REFP), (1.0, REFP)])
+    waves.add("refn", [(0.0, REFN), (1.0, REFN)])
+    waves.write(path, comparator.SWEEP_COLUMNS, edges[-1])
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    path = tmp_path_factory.mktemp("sweep") / "sweep.txt"
+    sweep_file(path)
+    return comparator.read_sweep(path, VDD)
+
+
+def test_sweep_delays(sweep):
+    amplitudes = sweep["delay_input_v"]
+    assert amplitudes == pytest.approx(np.logspace(-6, -1, 11))
+    rise = dac_time(amplitudes, 1)
+    fall = dac_time(amplitudes, 0)
+    assert sweep["delay_rise_s"] == pytest.approx(rise, abs=0.2e-12)
+    assert sweep["delay_fall_s"] == pytest.approx(fall, abs=0.2e-12)
+    # fall is the later at the small amplitudes and rise at the large ones
+    assert np.any(rise > fall) and np.any(fall > rise)
+    assert sweep["delay_s"] == pytest.approx(np.maximum(rise, fall), abs=0.2e-12)
+    assert sweep["latch_delay_s"] == pytest.approx(latch_time(amplitudes), abs=0.2e-12)
+    assert sweep["resolve_v"] == pytest.approx(1e-6)
+
+
+def test_sweep_dac_levels(sweep):
+    one = (REFN + SWITCH["d1p"] * CURRENT["d1"]) - (REFP - SWITCH["d1n"] * CURRENT["d1"])
+    assert sweep["dac1_one_v"] == pytest.approx(one, abs=1e-9)
+    assert sweep["dac1_zero_v"] == pytest.approx(-(REFN + SWITCH["d1n"] * CURRENT["d1"]) + (REFP - SWITCH["d1p"] * CURRENT["d1"]), abs=1e-9)
+    assert sweep["dac1_one_v"] < -0.79
+    assert sweep["dac2_one_v"] == pytest.approx((REFN + SWITCH["d2p"] * CURRENT["d2"]) - (REFP - SWITCH["d2n"] * CURRENT["d2"]), abs=1e-9)
+    assert sweep["dac2_zero_v"] > 0.79
+    assert sweep["switch_ohm"] == pytest.approx(1250.0, rel=1e-6)
+
+
+def test_late_decision_sets_the_resolving_amplitude(tmp_path):
+    amplitudes = np.logspace(-6, -1, 11)
+    sweep_file(tmp_path / "sweep.txt", late=amplitudes[3])
+    found = comparator.read_sweep(tmp_path / "sweep.txt", VDD)
+    assert found["resolve_v"] == pytest.approx(amplitudes[4])
+    assert np.isnan(found["delay_s"][3]) and np.isnan(found["latch_delay_s"][3])
+    assert np.all(np.isfinite(found["delay_s"][4:]))
+
+
+def test_sweep_without_clock_fails(tmp_path):
+    sweep_file(tmp_path / "sweep.txt")
+    data = np.loadtxt(tmp_path / "sweep.txt")
+    data[:, 1] = 0.0
+    np.savetxt(tmp_path / "sweep.txt", data)
+    with pytest.raises(comparator.MeasureError, match="clock"):
+        comparator.read_sweep(tmp_path / "sweep.txt", VDD)
+
+
+# ------------------------------------------------------------------------------
+# Worst values
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resolving_amplitude_in_either_order_of_misses(order):
+    amplitudes = np.logspace(-6, -1, 11)
+    decided = np.ones(11, dtype=bool)
+    decided[[2, 5][::order]] = False
+    assert comparator.resolve_amplitude(amplitudes, decided) == pytest.approx(amplitudes[6])
+
+
+def test_undecided_largest_amplitude_fails():
+    decided = np.ones(11, dtype=bool)
+    decided[-1] = False
+    with pytest.raises(comparator.MeasureError):
+        comparator.resolve_amplitude(np.logspace(-6, -1, 11), decided)
+
+
+def test_worse_curve_in_both_orders():
+    first = np.array([1.0, 3.0, np.nan])
+    second = np.array([2.0, 2.5, 1.0])
+    for pair in ((first, second), (second, first)):
+        result = comparator.worse(*pair)
+        assert result[:2].tolist() == [2.0, 3.0] and np.isnan(result[2])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_resistance_takes_the_largest(order):
+    drops = np.array([1.1e-3, -2.6e-3, 0.9e-3])[::order]
+    currents = np.array([1e-6, -2e-6, 1e-6])[::order]
+    assert comparator.switch_resistance(drops, currents) == pytest.approx(1300.0)
+
+
+@pytest.mark.parametrize("drops, currents", [([1e-3], [1e-9]), ([1e-3], [-1e-6]), ([1e-3, 1e-3], [1e-6])])
+def test_unreadable_switch_fails(drops, currents):
+    with pytest.raises(comparator.MeasureError):
+        comparator.switch_resistance(drops, currents)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+CELLS = """
+.subckt integrator_second INP INN D2P D2N OUTP OUTN VCM IBIAS VDD VSS
+XR4 XP D2P VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
+XR5 XN D2N VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
+.ends
+"""
+
+
+def test_search_deck_sets_seed_before_the_header_and_mismatch_after():
+    lines = comparator.search_deck("corner.spice", "cells.spice", CELLS, "search.txt", 7, 1).splitlines()
+    seed = lines.index(".option seed=7")
+    header = lines.index(".include corner.spice")
+    switch = lines.index(".param MC_MM_SWITCH=1")
+    assert seed < header < switch
+    instances = [line.split()[0] for line in lines if line.startswith("x")]
+    assert instances[0] == "xcmp"
+
+
+def test_search_schedule_matches_the_reader():
+    text = comparator.search_deck("corner.spice", "cells.spice", CELLS, "search.txt", 1, 0)
+    pulses = {line.split()[0]: float(line.split("pulse(")[1].split()[2])
+              for line in text.splitlines() if "pulse(0 1 " in line}
+    edges = comparator.edge_times(4)
+    assert pulses["vtrial0"] == pytest.approx(edges[comparator.trial_edges(0)[0]] - comparator.INPUT_LEAD, abs=1e-12)
+    assert pulses["vtrial1"] == pytest.approx(edges[comparator.trial_edges(1)[0]] - comparator.INPUT_LEAD, abs=1e-12)
+    assert pulses["vpreset0"] < pulses["vtrial0"] < pulses["vpreset1"] < pulses["vtrial1"]
+    # each update lands after the trial's falling edge and before the next input change
+    for name, trial in (("vupdate0", 0), ("vupdate1", 1)):
+        edge = edges[comparator.trial_edges(trial)[0]]
+        assert edge + PERIOD / 2 < pulses[name] < edge + PERIOD - comparator.INPUT_LEAD - comparator.UPDATE_WIDTH
+
+
+def test_sweep_source_holds_each_input_at_its_edge():
+    inputs = comparator.sweep_inputs()
+    words = comparator.sweep_source(inputs).split()
+    times = np.array([float(word) for word in words[0::2]])
+    values = np.array([float(word) for word in words[1::2]])
+    assert np.all(np.diff(times) > 0)
+    edges = comparator.edge_times(len(inputs))
+    assert np.interp(edges, times, values) == pytest.approx(inputs, rel=1e-6)
+    assert np.all(np.sign(inputs[1:]) != np.sign(inputs[:-1]))
+
+
+def test_failed_simulation_raises(tmp_path):
+    with pytest.raises(comparator.SimulationError):
+        comparator.simulate(str(tmp_path), "broken", "* broken\nr1 a 0 1k\n.include missing.spice\n.tran 1n 10n\n.end\n")
