@@ -217,11 +217,30 @@ def offset_and_hysteresis(after_zero, after_one):
 # Delay sweep
 # ------------------------------------------------------------------------------
 
-def sweep_inputs():
-    """Differential input of every period: warm-up, then each amplitude up and down."""
-    warm = [WARM_DRIVE * (1 if period % 2 == 0 else -1) for period in range(WARM_PERIODS)]
-    sweep = [sign * amplitude for amplitude in AMPLITUDES[::-1] for sign in (1, -1)]
-    return np.array(warm + sweep)
+@dataclass(frozen=True)
+class Schedule:
+    """Input, intended decision and amplitude of every period of the sweep."""
+    inputs: np.ndarray
+    decisions: np.ndarray
+    amplitudes: np.ndarray
+
+    @property
+    def timed(self):
+        """Periods of the sweep proper, between the warm-up and the closing pair."""
+        return range(WARM_PERIODS, WARM_PERIODS + 2 * len(AMPLITUDES))
+
+
+def sweep_schedule(after_zero=0.0, after_one=0.0):
+    """Warm-up, each amplitude up to 1 and back to 0 from the thresholds, and a closing pair.
+
+    Every decision changes, so each input is taken from the threshold after
+    the opposite decision.
+    """
+    amplitudes = [WARM_DRIVE] * WARM_PERIODS + [value for value in AMPLITUDES[::-1] for _ in (1, 0)] + [WARM_DRIVE] * 2
+    decisions = [1, 0] * (len(amplitudes) // 2)
+    inputs = [after_zero + amplitude if decision else after_one - amplitude
+              for amplitude, decision in zip(amplitudes, decisions)]
+    return Schedule(np.array(inputs), np.array(decisions), np.array(amplitudes))
 
 
 def sweep_source(inputs):
@@ -290,30 +309,30 @@ SWEEP_COLUMNS = ("clk", "q", "qb", "sq", "sqb", "d1p", "d1n", "d2p", "d2n", "ref
                  "i_d1n", "i_d1p", "i_d2n", "i_d2p")
 
 
-def read_sweep(path, vdd):
+def read_sweep(path, vdd, schedule):
     """Delay curves, DAC levels and switch resistance from the sweep run."""
     time, table = read_table(path, len(SWEEP_COLUMNS))
     waves = dict(zip(SWEEP_COLUMNS, table.T))
     waves["dac1"] = waves["d1p"] - waves["d1n"]
     waves["dac2"] = waves["d2p"] - waves["d2n"]
 
-    inputs = sweep_inputs()
-    nominal = edge_times(len(inputs) + 1)
+    nominal = edge_times(len(schedule.inputs) + 1)
     if time[-1] < nominal[-1] - SAMPLE_LEAD:
         raise MeasureError(f"{path}: the run ends before the last decision")
     edges = []
-    for index in range(len(inputs)):
+    for index in range(len(schedule.inputs)):
         edge = crossing(time, waves["clk"], vdd / 2, nominal[index] - INPUT_LEAD, nominal[index] + INPUT_LEAD, 1)
         if edge is None:
             raise MeasureError(f"{path}: no rising clock edge near {nominal[index] * 1e9:.1f} ns")
         edges.append(edge)
 
-    # DAC levels and switches at the end of the warm-up
-    instants = nominal[WARM_PERIODS - 1:WARM_PERIODS + 1] - SAMPLE_LEAD
+    # The common mode of integrator_first's virtual grounds takes some 20
+    # periods to settle from the ramp, so the DAC is read at the closing pair.
+    instants = nominal[-2:] - SAMPLE_LEAD
     held = decisions_at(time, waves["q"], waves["qb"], instants, vdd)
-    expected = (inputs[WARM_PERIODS - 2:WARM_PERIODS] > 0).astype(int)
+    expected = schedule.decisions[-2:]
     if not np.array_equal(held, expected):
-        raise MeasureError(f"{path}: the warm-up left decisions {held.tolist()}, not {expected.tolist()}")
+        raise MeasureError(f"{path}: the closing periods left decisions {held.tolist()}, not {expected.tolist()}")
     levels = {}
     drops, currents = [], []
     for instant, decision in zip(instants, held):
@@ -328,10 +347,10 @@ def read_sweep(path, vdd):
     # one rise and one fall for each amplitude, largest first
     rise = {}
     fall = {}
-    for index in range(WARM_PERIODS, len(inputs)):
-        decision = int(inputs[index] > 0)
+    for index in schedule.timed:
+        decision = schedule.decisions[index]
         timing = decision_timing(time, waves, edges[index], decision, vdd)
-        (rise if decision else fall)[abs(inputs[index])] = timing
+        (rise if decision else fall)[schedule.amplitudes[index]] = timing
     amplitudes = np.sort(np.array(list(rise)))
     rises = [rise[amplitude] for amplitude in amplitudes]
     falls = [fall[amplitude] for amplitude in amplitudes]
@@ -526,11 +545,10 @@ def search_deck(header, cells, text, data, seed, mismatch, steps=SEARCH_STEPS):
         **common(header, cells, text))
 
 
-def sweep_deck(header, cells, text, data):
-    inputs = sweep_inputs()
+def sweep_deck(header, cells, text, data, schedule):
     return SWEEP_DECK.format(
-        data=data, drive=sweep_source(inputs), vectors=SWEEP_VECTORS,
-        stop=f"{edge_times(len(inputs) + 1)[-1]:.6e}", **common(header, cells, text))
+        data=data, drive=sweep_source(schedule.inputs), vectors=SWEEP_VECTORS,
+        stop=f"{edge_times(len(schedule.inputs) + 1)[-1]:.6e}", **common(header, cells, text))
 
 
 # ------------------------------------------------------------------------------
@@ -564,8 +582,9 @@ def characterise(folder, header, cells, vdd, seed):
     offset, hysteresis = offset_and_hysteresis(*thresholds["search"])
     nominal, _ = offset_and_hysteresis(*thresholds["search_nominal"])
 
+    schedule = sweep_schedule(*thresholds["search_nominal"])
     data = os.path.join(folder, "sweep.txt")
-    figures = read_sweep(simulate(folder, "sweep", sweep_deck(header, cells, text, data)), vdd)
+    figures = read_sweep(simulate(folder, "sweep", sweep_deck(header, cells, text, data, schedule)), vdd, schedule)
     for value in figures.values():
         if isinstance(value, np.ndarray):
             value.flags.writeable = False

@@ -213,9 +213,9 @@ def dac_time(amplitude, decision):
 
 def sweep_file(path, late=None):
     """Sweep waveforms with known times; the amplitude late misses its falling edge."""
-    inputs = comparator.sweep_inputs()
-    edges = comparator.edge_times(len(inputs) + 1)
-    decisions = (inputs > 0).astype(int)
+    schedule = comparator.sweep_schedule()
+    edges = comparator.edge_times(len(schedule.inputs) + 1)
+    decisions = schedule.decisions
     waves = Waves()
 
     clock = [(0.0, 0.0)]
@@ -225,7 +225,7 @@ def sweep_file(path, late=None):
 
     sq, sqb, q, outputs = [], [], [], {net: [] for net in SWITCH}
     for index, (edge, decision) in enumerate(zip(edges, decisions)):
-        amplitude = abs(inputs[index])
+        amplitude = schedule.amplitudes[index]
         crossing = edge + 0.5e-9
         latch = latch_time(amplitude)
         dac = dac_time(amplitude, decision)
@@ -261,7 +261,7 @@ def sweep_file(path, late=None):
 def sweep(tmp_path_factory):
     path = tmp_path_factory.mktemp("sweep") / "sweep.txt"
     sweep_file(path)
-    return comparator.read_sweep(path, VDD)
+    return comparator.read_sweep(path, VDD, comparator.sweep_schedule())
 
 
 def test_sweep_delays(sweep):
@@ -291,7 +291,7 @@ def test_sweep_dac_levels(sweep):
 def test_late_decision_sets_the_resolving_amplitude(tmp_path):
     amplitudes = np.logspace(-6, -1, 11)
     sweep_file(tmp_path / "sweep.txt", late=amplitudes[3])
-    found = comparator.read_sweep(tmp_path / "sweep.txt", VDD)
+    found = comparator.read_sweep(tmp_path / "sweep.txt", VDD, comparator.sweep_schedule())
     assert found["resolve_v"] == pytest.approx(amplitudes[4])
     assert np.isnan(found["delay_s"][3]) and np.isnan(found["latch_delay_s"][3])
     assert np.all(np.isfinite(found["delay_s"][4:]))
@@ -303,7 +303,7 @@ def test_sweep_without_clock_fails(tmp_path):
     data[:, 1] = 0.0
     np.savetxt(tmp_path / "sweep.txt", data)
     with pytest.raises(comparator.MeasureError, match="clock"):
-        comparator.read_sweep(tmp_path / "sweep.txt", VDD)
+        comparator.read_sweep(tmp_path / "sweep.txt", VDD, comparator.sweep_schedule())
 
 
 # ------------------------------------------------------------------------------
@@ -382,17 +382,147 @@ def test_search_schedule_matches_the_reader():
         assert edge + PERIOD / 2 < pulses[name] < edge + PERIOD - comparator.INPUT_LEAD - comparator.UPDATE_WIDTH
 
 
+def test_sweep_steps_each_amplitude_from_the_thresholds():
+    schedule = comparator.sweep_schedule(3e-3, 1e-3)
+    timed = list(schedule.timed)
+    rise = [index for index in timed if schedule.decisions[index] == 1]
+    fall = [index for index in timed if schedule.decisions[index] == 0]
+    assert schedule.inputs[rise] == pytest.approx(3e-3 + comparator.AMPLITUDES[::-1], abs=1e-15)
+    assert schedule.inputs[fall] == pytest.approx(1e-3 - comparator.AMPLITUDES[::-1], abs=1e-15)
+    assert np.all(np.diff(schedule.decisions) != 0)
+    assert schedule.decisions[-2:].tolist() == [1, 0] and min(schedule.amplitudes[-2:]) >= 0.1
+
+
 def test_sweep_source_holds_each_input_at_its_edge():
-    inputs = comparator.sweep_inputs()
+    inputs = comparator.sweep_schedule(2e-8, -1e-8).inputs
     words = comparator.sweep_source(inputs).split()
     times = np.array([float(word) for word in words[0::2]])
     values = np.array([float(word) for word in words[1::2]])
     assert np.all(np.diff(times) > 0)
     edges = comparator.edge_times(len(inputs))
     assert np.interp(edges, times, values) == pytest.approx(inputs, rel=1e-6)
-    assert np.all(np.sign(inputs[1:]) != np.sign(inputs[:-1]))
 
 
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(comparator.SimulationError):
         comparator.simulate(str(tmp_path), "broken", "* broken\nr1 a 0 1k\n.include missing.spice\n.tran 1n 10n\n.end\n")
+
+
+# ------------------------------------------------------------------------------
+# Stand-in cells through ngspice
+# ------------------------------------------------------------------------------
+
+STAND_IN_HEADER = """* stand-in corner
+.param MC_MM_SWITCH=0
+.option seed=1 reltol=1e-3
+.temp 27
+.param vdd=1.8
+.subckt sky130_fd_pr__res_high_po_0p35 a b sub l=1 mult=1
+r1 a b {1000 * l}
+.ends
+"""
+
+# Offset 2 mV with mismatch on, hysteresis 0.3 mV, latch and flip-flop time
+# constants 0.3 ns and 0.5 ns, DAC switches of 1.2 kohm. The holding nodes
+# carry 1e15 ohm because a smaller leak droops Q enough to upset the switch drop.
+STAND_IN_CELLS = """* stand-in cells
+.subckt comparator INP INN CLK Q QB DOUT VDD VSS
+.param offset = {MC_MM_SWITCH * (2m + SPREAD * agauss(0, 1, 1))}
+bsq 0 sq i = 3.333333m * (v(clk) > v(vdd) / 2) * ((v(inp) - v(inn) - offset + 0.3m * (2 * v(q) / v(vdd) - 1) > 0) * v(vdd) - v(sq))
+csq sq 0 1p
+rsq sq 0 1e15
+bsqb sqb 0 v = v(vdd) - v(sq)
+bq 0 q i = 2m * (v(clk) < v(vdd) / 2) * (v(sq) - v(q))
+cq q 0 1p
+rq q 0 1e15
+bqb qb 0 v = v(vdd) - v(q)
+bdout dout 0 v = v(q)
+.ends
+
+.subckt feedback_dac Q QB VREFP VREFN YP1 YN1 YP2 YN2 VDD VSS
+byp yp 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(q) / v(vdd)
+byn yn 0 v = v(vrefp) - (v(vrefp) - v(vrefn)) * v(q) / v(vdd)
+r1 yp YP1 1.2k
+r2 yn YN1 1.2k
+r3 yp YP2 1.2k
+r4 yn YN2 1.2k
+.ends
+
+.subckt integrator_first VINP VINN D1P D1N OUTP OUTN VCM IBIAS VDD VSS
+rd1p D1P VCM 370k
+rd1n D1N VCM 370k
+routp OUTP VCM 10k
+routn OUTN VCM 10k
+rinp VINP VCM 1meg
+rinn VINN VCM 1meg
+rbias IBIAS VSS 100k
+.ends
+
+.subckt integrator_second INP INN D2P D2N OUTP OUTN VCM IBIAS VDD VSS
+XR4 XP D2P VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
+XR5 XN D2N VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
+.ends
+
+.subckt bias IBIAS IB1 IB2 VSS
+rb IBIAS VSS 10k
+r1 IB1 VSS 10k
+r2 IB2 VSS 10k
+.ends
+"""
+
+
+def stand_in(folder, spread=0.0):
+    header = folder / "header.spice"
+    cells = folder / "cells.spice"
+    header.write_text(STAND_IN_HEADER)
+    cells.write_text(STAND_IN_CELLS.replace("SPREAD", f"{spread:g}"))
+    return str(header), str(cells)
+
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stand_in")
+    header, cells = stand_in(folder)
+    return comparator.characterise(str(folder), header, cells, VDD, 1)
+
+
+def test_stand_in_thresholds(characterised):
+    assert characterised.offset_v == pytest.approx(2e-3, abs=0.1e-6)
+    assert characterised.offset_nominal_v == pytest.approx(0.0, abs=0.1e-6)
+    assert characterised.hysteresis_v == pytest.approx(0.3e-3, abs=0.1e-6)
+
+
+def test_stand_in_timing(characterised):
+    # both RC settlings cross half way after ln 2 time constants
+    assert characterised.resolve_v == pytest.approx(1e-6)
+    assert characterised.latch_delay_s == pytest.approx(np.full(11, 0.3e-9 * np.log(2)), abs=5e-12)
+    for curve in (characterised.delay_rise_s, characterised.delay_fall_s, characterised.delay_s):
+        assert curve == pytest.approx(np.full(11, PERIOD / 2 + 0.5e-9 * np.log(2)), abs=60e-12)
+    assert np.all(characterised.delay_s >= characterised.delay_rise_s)
+    assert np.all(characterised.delay_s >= characterised.delay_fall_s)
+
+
+def test_stand_in_dac(characterised):
+    # 0.4 V across the load and the switch on each side, D1 into 370 kohm and D2 into 686.85 kohm
+    for level, load in ((characterised.dac1_one_v, 370e3), (characterised.dac2_one_v, 686.85e3)):
+        assert level == pytest.approx(-0.8 + 2 * 1.2e3 * 0.4 / (load + 1.2e3), abs=20e-6)
+    assert characterised.dac1_zero_v == pytest.approx(-characterised.dac1_one_v, abs=1e-6)
+    assert characterised.dac2_zero_v == pytest.approx(-characterised.dac2_one_v, abs=1e-6)
+    assert characterised.switch_ohm == pytest.approx(1.2e3, rel=1e-3)
+
+
+def test_curves_are_read_only(characterised):
+    with pytest.raises(ValueError):
+        characterised.delay_s[0] = 0.0
+
+
+def test_seed_sets_the_mismatch_sample(tmp_path):
+    header, cells = stand_in(tmp_path, spread=1e-3)
+    text = (tmp_path / "cells.spice").read_text()
+    found = []
+    for index, seed in enumerate((1, 1, 2)):
+        data = str(tmp_path / f"search{index}.txt")
+        path = comparator.simulate(str(tmp_path), f"search{index}", comparator.search_deck(header, cells, text, data, seed, 1))
+        found.append(comparator.read_search(path, VDD))
+    assert found[0] == found[1]
+    assert abs(found[2][0] - found[0][0]) > 1e-6
