@@ -10,6 +10,10 @@ mismatch off, steps the input down a log grid of amplitudes with every
 decision changing, and times the SR latch and the first DAC's output from each
 rising clock edge. The same run gives the settled DAC levels and the switch
 resistance, with integrator_first and the Rd2 resistors as the DAC loads.
+
+Both transients run at reltol=1e-4. Between time steps of 0.5 and 10 ns, or
+reltol between 1e-4 and 1e-6, the offset of a mismatch sample still moves by
+about 20 uV, while the nominal thresholds stay within 0.1 uV of zero.
 """
 
 import os
@@ -67,9 +71,9 @@ class Comparator:
     hysteresis favours the previous decision. A decision of 1 (Q high) drives
     v(D1P) - v(D1N) negative.
 
-    The delay curves are taken with mismatch off, at |input| = delay_input_v
-    on either side of the threshold, for a decision that changes: rise from 0
-    to 1, fall from 1 to 0. Each time runs from CLK crossing VDD/2 to the first
+    The delay curves are taken with mismatch off, delay_input_v beyond the
+    nominal threshold, for a decision that changes: rise from 0 to 1, fall
+    from 1 to 0. Each time runs from CLK crossing VDD/2 to the first
     DAC's output crossing zero, or for latch_delay_s to the later SR latch
     output crossing VDD/2 (the later of both directions). A point that is not
     decided by the falling edge after its rising edge is NaN. resolve_v is the
@@ -303,8 +307,8 @@ def switch_resistance(drops, currents):
     return float(np.max(resistances))
 
 
-# DAC outputs: port of feedback_dac, top-level net and the reference it takes for a decision of 1
-OUTPUTS = (("yp1", "d1n", "refp"), ("yn1", "d1p", "refn"), ("yp2", "d2n", "refp"), ("yn2", "d2p", "refn"))
+# DAC outputs and the reference each takes for a decision of 1
+OUTPUTS = (("d1n", "refp"), ("d1p", "refn"), ("d2n", "refp"), ("d2p", "refn"))
 SWEEP_COLUMNS = ("clk", "q", "qb", "sq", "sqb", "d1p", "d1n", "d2p", "d2n", "refp", "refn",
                  "i_d1n", "i_d1p", "i_d2n", "i_d2p")
 
@@ -338,13 +342,13 @@ def read_sweep(path, vdd, schedule):
     for instant, decision in zip(instants, held):
         levels[("dac1", decision)] = float(np.interp(instant, time, waves["dac1"]))
         levels[("dac2", decision)] = float(np.interp(instant, time, waves["dac2"]))
-        for _, net, reference in OUTPUTS:
+        for net, reference in OUTPUTS:
             if not decision:
                 reference = "refn" if reference == "refp" else "refp"
             drops.append(np.interp(instant, time, waves[reference] - waves[net]))
             currents.append(np.interp(instant, time, waves["i_" + net]))
 
-    # one rise and one fall for each amplitude, largest first
+    # one rise and one fall for each amplitude
     rise = {}
     fall = {}
     for index in schedule.timed:
@@ -407,12 +411,13 @@ SEARCH_DECK = """* comparator thresholds after a decision of 0 and of 1
 .include {cells}
 .param MC_MM_SWITCH={mismatch}
 
-* At reltol=1e-3 the latch follows the time step and the two thresholds part
-* by about 8 mV, which the circuit does not do.
+* At the header's reltol=1e-3 the latch decision follows the time step. With
+* 0.5 ns steps the thresholds after a 0 and after a 1 lie 9 mV apart, and with
+* 2 ns steps a 50 mV preset no longer flips the latch.
 .option reltol=1e-4
 
-* The comparator comes first, so that it draws the same mismatch sample as in
-* the other decks.
+* The comparator comes first, so that its mismatch sample does not depend on
+* what else the deck holds.
 xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
 xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
 
