@@ -539,6 +539,10 @@ def figures(parameters, seeds=SEEDS, points=RECORD_POINTS, duty=0.5):
 
 SOURCE_OHM = 1e3                  # bench source, per side, in series with Rin
 
+# The transition bench's 0.2 ns steps at reltol 1e-5 take about 190 CPU-s a
+# corner. At 2 ns and 1e-4 it takes 40 and read 2.36 against 2.41 ps at tt.
+TRANSITION_SETTINGS = (1e-4, 2e-9)
+
 
 def miller_capacitance(transconductance, gbw_hz):
     """Effective Miller capacitance of an OTA of the given gain-bandwidth."""
@@ -574,10 +578,24 @@ def model_stage(measured, source_ohm=0.0):
                  measured.capacitance_f, measured.zero_ohm, measured.input_capacitance_f, measured.dac_delay_s)
 
 
+def decided_delays(levels, delays):
+    """The delay curve where the comparator decides by the falling edge.
+
+    Below the least decided level the model takes that level's delay, so a
+    metastable decision is counted as on time and its error is left out.
+    """
+    levels = np.asarray(levels, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    decided = np.isfinite(delays)
+    if np.count_nonzero(decided) < 2:
+        raise ModelError("the comparator decided in time at fewer than two input levels")
+    return levels[decided], delays[decided]
+
+
 def from_blocks(first, second, comparator, transition_s, temp):
     """Model parameters from the block characterisations of one corner."""
-    quantiser = Quantiser(comparator.offset_v, comparator.hysteresis_v,
-                          np.asarray(comparator.delay_input_v, float), np.asarray(comparator.delay_s, float))
+    levels, delays = decided_delays(comparator.delay_input_v, comparator.delay_s)
+    quantiser = Quantiser(comparator.offset_v, comparator.hysteresis_v, levels, delays)
     dac = Dac(comparator.dac1_one_v, comparator.dac1_zero_v, comparator.dac2_one_v, comparator.dac2_zero_v,
               transition_s)
     return Parameters(model_stage(first, SOURCE_OHM), model_stage(second), quantiser, dac, temp)
@@ -589,11 +607,13 @@ def measured_parameters(folder, header, cells):
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+
+    # a corner run carries no mismatch sample, so the comparator's offset is sample 1's
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     first = amplifier.characterise("first", folder, header, cells)
     second = amplifier.characterise("second", folder, header, cells)
     decision = comparator.characterise(folder, header, cells, vdd, seed)
-    charge = transition.measure(folder, header, cells, vdd)
+    charge = transition.measure(folder, header, cells, vdd, *TRANSITION_SETTINGS)
     return from_blocks(first, second, decision, charge.transition_time(PERIOD), temp)
 
 
@@ -627,8 +647,10 @@ def parameter_lines(parameters):
     lines += [
         ("comparator_offset_mv", quantiser.offset_v * 1e3),
         ("comparator_hysteresis_mv", quantiser.hysteresis_v * 1e3),
+        ("comparator_least_decided_uv", 1e6 * quantiser.delay_input_v[0]),
+        ("comparator_delay_least_ns", 1e9 * quantiser.delay_s[0]),
         ("comparator_delay_1mv_ns", 1e9 * float(np.interp(math.log(1e-3), np.log(quantiser.delay_input_v), quantiser.delay_s))),
-        ("comparator_delay_1uv_ns", 1e9 * float(np.interp(math.log(1e-6), np.log(quantiser.delay_input_v), quantiser.delay_s))),
+        ("comparator_delay_100mv_ns", 1e9 * float(np.interp(math.log(0.1), np.log(quantiser.delay_input_v), quantiser.delay_s))),
         ("dac1_one_v", dac.first_one_v),
         ("dac1_zero_v", dac.first_zero_v),
         ("dac2_one_v", dac.second_one_v),

@@ -179,7 +179,7 @@ DECK = """* transition: comparator, feedback_dac and integrator_first, forced de
 
 * The project's reltol of 1e-3 moves edge times by tens of picoseconds, as much
 * as the term measured here. At 1e-5 and 1e-6 the term agrees within 0.1 ps.
-.option reltol=1e-5
+.option reltol={reltol}
 
 xbias  ib ib1 ib2 0                                  bias
 xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
@@ -229,7 +229,7 @@ rcmpn  cmpn_src cmpn 1k
 vclock clk_src 0 pulse(0 {{vdd}} {first_edge} 1n 1n {half_period} {period})
 rclock clk_src clk 100
 
-.tran 0.05n {stop} 0 0.2n
+.tran 0.05n {stop} 0 {max_step}
 
 .control
 set num_threads=1
@@ -243,7 +243,7 @@ wrdata {data} v(out1p) v(out1n) v(q) v(qb)
 """
 
 
-def deck(header, cells, text, folder, held):
+def deck(header, cells, text, folder, held, reltol=1e-5, max_step=0.2e-9):
     model, length = second_dac_load(text)
     stop = sample_times(len(held))[-1] + 4 * SAMPLE_LEAD
     return DECK.format(
@@ -251,7 +251,7 @@ def deck(header, cells, text, folder, held):
         ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
         half_period=f"{PERIOD / 2 - 1e-9:.6e}", stop=f"{stop:.6e}",
         drive_p=input_source(held, 1), drive_n=input_source(held, -1),
-        data=os.path.join(folder, "transition.txt"))
+        data=os.path.join(folder, "transition.txt"), reltol=f"{reltol:g}", max_step=f"{max_step:.3g}")
 
 
 def read_samples(path, held, vdd):
@@ -276,7 +276,7 @@ def read_samples(path, held, vdd):
     return output
 
 
-def samples(folder, header, cells, vdd):
+def samples(folder, header, cells, vdd, reltol=1e-5, max_step=0.2e-9):
     """Differential output of integrator_first at every sample instant."""
     with open(cells) as handle:
         text = handle.read()
@@ -284,7 +284,7 @@ def samples(folder, header, cells, vdd):
     held = held_decisions()
     path = os.path.join(folder, "transition.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, cells, text, folder, held))
+        handle.write(deck(header, cells, text, folder, held, reltol, max_step))
     done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "transition.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
@@ -294,9 +294,9 @@ def samples(folder, header, cells, vdd):
     return read_samples(os.path.join(folder, "transition.txt"), held, vdd)
 
 
-def measure(folder, header, cells, vdd):
+def measure(folder, header, cells, vdd, reltol=1e-5, max_step=0.2e-9):
     """Fit of the bench's fitted periods, simulated in folder."""
-    return fit(samples(folder, header, cells, vdd)[SETTLE:], held_decisions()[SETTLE:])
+    return fit(samples(folder, header, cells, vdd, reltol, max_step)[SETTLE:], held_decisions()[SETTLE:])
 
 
 def run():

@@ -1,0 +1,144 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   telemetry delta-sigma modulator, SKY130 hard IP
+.. ----------------------------------------------------------------------------
+
+Telemetry delta-sigma modulator
+===============================
+
+1. Description
+--------------
+
+The IP converts a differential voltage of up to ±0.8 V into a 1-bit stream at
+5.12 MHz for the telemetry channel of a power-management chip. A second-order
+continuous-time loop with distributed feedback shapes the quantisation noise
+out of the 20 kHz band (oversampling ratio 128), and a sinc3 decimator turns
+the stream into 16-bit words at 40 kS/s.
+
+Two active-RC integrators, each on a fully differential two-stage Miller OTA
+with resistive common-mode feedback, drive a StrongARM comparator with an SR
+latch. A flip-flop on the falling clock edge retimes the decision, so the
+excess loop delay is half a period and follows the clock's duty cycle. It
+drives a resistive NRZ DAC through transmission gates. The second
+integrator's capacitor sits in series with a resistor Rz, which gives the loop
+its direct path to the comparator without a summing amplifier.
+
+The integrating capacitors are sized from the noise budget. Each stage's share
+follows its in-band noise weight through the loop, and budget is moved between
+the stages until the total capacitance stops falling. Offsets are untrimmed.
+
+2. Block diagram and pins
+-------------------------
+
+The first integrator is drawn in Magic and every figure marked extracted comes
+from its extracted netlist. The other analog blocks are simulated from their
+schematics.
+
+::
+
+            Rin          R21                  CLK rise        CLK fall
+   VINP/N ──/\/──►[INT1]──/\/──►[INT2 + Rz]──►[StrongARM ► SR]──►[FF]──┬──► DOUT ──► sinc3 /128 ──► data[15:0]
+                    ▲              ▲                                   │
+                    └─ Rd1 ──[DAC: TG to VREFP/VREFN]── Rd2 ─┘◄────────┘
+
+The modulator's pins are listed below. Every figure of section 4 was made with
+the bench sources named here.
+
+=============  =========  =====================================================
+Pin            Type       Function and bench source
+=============  =========  =====================================================
+VDD, VSS       supply     1.71 to 1.89 V, through 1 Ω
+VINP, VINN     analog in  ±0.8 V differential full scale around 0.9 V, 1 kΩ per side
+VREFP, VREFN   analog in  1.3 V and 0.5 V, 100 Ω each
+VCM            analog in  0.9 V, reference of every common-mode loop, 100 Ω
+IBIAS          analog in  10 µA into a diode-connected NMOS, 10 MΩ in parallel
+CLK            input      5.12 MHz, 45 to 55 % duty, 1 ns edges through 100 Ω
+DOUT           output     bitstream, 1 for a positive input, changes after CLK falls, 50 fF load
+=============  =========  =====================================================
+
+3. Operating conditions
+-----------------------
+
+The conditions below are the corners at which every row of section 4 is held.
+Resistor and MIM capacitor corners move the loop's RC products by 0.75 to
+1.33 of typical, which the loop coefficients tolerate from 0.72 to 1.37.
+
+=========  =======  ======  ===========  ======================
+Corner     Process  VDD     Temperature  Resistor and capacitor
+=========  =======  ======  ===========  ======================
+tt         tt       1.80 V  27 C         typical
+ss_cold    ss       1.71 V  -40 C        high
+ss_hot     ss       1.71 V  125 C        high
+ff_hot     ff       1.89 V  125 C        low
+ff_cold    ff       1.89 V  -40 C        low
+=========  =======  ======  ===========  ======================
+
+@@SPECIFICATION@@
+
+5. Budgets
+----------
+
+5.1 Noise
+~~~~~~~~~
+
+The noise budget is input-referred and differential over 10 Hz to 20 kHz,
+against a -6 dBFS tone of 0.283 Vrms. The first integrator's resistors and
+OTA1 hold nearly all of it, because the second stage's noise is divided by the
+first integrator's gain in the band. The figures below are .noise estimates of
+the extracted integrator_first (ngspice has no periodic noise analysis) and
+the model's noise-free SQNR.
+
+@@NOISE@@
+
+5.2 Power
+~~~~~~~~~
+
+The power row counts the supply, both references, VCM and the bias input over
+the last 256 of 320 periods at +0.4 V (``modulator_dc``, tt). The design
+currents are 150 µA for integrator_first, 120 µA for integrator_second and
+about 40 µA of average switching current in the comparator and DAC drivers.
+
+@@POWER@@
+
+6. Capacitance sizing
+---------------------
+
+``make sizing`` derives every R and C from the loop coefficients and the noise
+budget, and prints the same design with the budget split evenly between the
+stages under the same limits. The table below is its output.
+
+=========  ===============  ==============
+Device     Noise-weighted   Uniform budget
+=========  ===============  ==============
+Rin, Rd1   359.4 kΩ         180.6 kΩ
+R21        355.6 kΩ         355.6 kΩ
+Rd2        684.3 kΩ         684.3 kΩ
+Rz         62.5 kΩ          62.5 kΩ
+C1         2.246 pF         4.470 pF
+C2         1.800 pF         1.800 pF
+Total      8.09 pF          12.54 pF
+=========  ===============  ==============
+
+The noise-weighted design needs 35.5 % less integrating capacitance, and all
+of the saving is in the first stage. The second stage's capacitor is not set
+by its noise weight. Its resistors sit at the line-delay bound of res_high_po
+(684 kΩ at 0.35 µm width, where RC/6 reaches 2 % of the period at ss_hot), and
+C2 follows from the loop coefficient and that resistance. Its noise share would
+allow a capacitor about 195 times smaller. A resistor T-network or a current
+divider in the second stage would let its weight act.
+
+@@MODEL@@
+
+@@DECIMATOR@@
+
+9. Layout
+---------
+
+integrator_first measures 196.5 x 123.8 µm (24,322 µm²). The OTA1 input pair,
+load mirrors and output stage are interdigitated with dummies inside tap
+rings. Rin± and Rd1± are eight 45 µm units each in one common-centroid row
+with end dummies, and C1± is four MIM columns in ABBA order between dummy
+columns. The nets that the stability bench breaks are labelled.
+
+.. image:: layout_integrator_first.png
+
+@@OPEN@@
