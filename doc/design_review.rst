@@ -49,7 +49,7 @@ table gives the case, its severity, the fix and the test or run that covers it.
        of 1.9, centred at r = 1.0 and 0.5 periods. Over five input levels a
        case (V5) its worst SQNR is 75.5 dB (table made at commit 40277bb).
      - The sweep table. The sndr, sfdr and no_clipping rows at ff_cold and
-       ff_hot come with the behavioural model, which is later work.
+       ff_hot are the behavioural model's, held at every corner.
    * - R3
      - The DAC edge follows the clock duty, 0.45 to 0.55 periods plus 1 to
        4 ns, and the resistors' own capacitance adds more delay.
@@ -58,8 +58,9 @@ table gives the case, its severity, the fix and the test or run that covers it.
        (RC/6 from the kit) and a lag for each OTA's bandwidth. Decimator setup
        is budgeted at 84 ns.
      - ``tests/test_loop.py`` (mapped coefficients against the sampled pulse
-       response, plain and shaped loops). Model runs at 45 % and 55 % duty
-       come with the model.
+       response, plain and shaped loops). The model at 45 % and 55 % duty,
+       run by ``make crossings`` at ff_cold, ff_hot and ss_cold_lowrc
+       (``doc/crossings_model.rst``).
    * - R4
      - The quantisation budget assumed 89 dB SQNR, where the 1-bit loop gives
        84 to 85 dB and a robust NTF less.
@@ -67,7 +68,7 @@ table gives the case, its severity, the fix and the test or run that covers it.
      - The resistor noise budget is 25.2 uVrms at 125 C for both stages, and
        quantisation is taken from the loop simulation. The sizing code sets
        Rin = Rd1 = 359 kOhm from it.
-     - ``make sizing``; the model bench prints SQNR beside SNDR (later work).
+     - ``make sizing``; the model bench prints SQNR beside SNDR.
    * - R5
      - A PMOS input pair has no tail headroom at 0.9 V input common mode at
        ss_cold, and the CMFB amplifiers sense 0.9 V too.
@@ -105,16 +106,16 @@ table gives the case, its severity, the fix and the test or run that covers it.
        window at 55 % duty.
      - moderate
      - OTA2 is sized for about 25 MHz.
-     - Rows phase_margin_second_dm and _cm; the model's OTA2 bandwidth
-       (later work).
+     - Rows phase_margin_second_dm and _cm; the model's OTA2 gain-bandwidth
+       and Miller zero, measured at each corner.
 
 2. Second review
 ----------------
 
 A second reading of the plan and the specification found the two cases below.
-Nothing was simulated for them, because the parts they concern are not built
-yet. Both hold for the plan, so each is carried as a rule into the description
-of its part on the pending list.
+Nothing was simulated for them at the time, because the parts they concern were
+not built yet. Each was carried as a rule into the description of its part
+until that part was built.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +133,16 @@ of its part on the pending list.
        there puts the third harmonic near -62 dBc, against 78 dB SFDR. The
        model would see a harmless lag and pass.
      - serious
-     - The model takes each OTA's first-stage output current against its
-       virtual-ground voltage, slewing included, from transistor runs at the
-       bench's corner, and uses that curve in its state equations.
-     - Pending item ``model``; the sndr and sfdr rows when the model lands.
+     - Done. The model steps each OTA as its first stage's current against
+       its virtual-ground voltage, measured with the first-stage outputs held
+       and the pair driven past full steering, so slewing and the pair's odd
+       order error act in its state equations. The curve is measured by
+       ``telemetry/amplifier.py`` at the bench's corner on the extracted
+       integrator_first.
+     - Rows sndr and sfdr of ``modulator_model`` at every corner;
+       ``tests/test_model.py`` (a slewing first stage gives HD3 and costs
+       SFDR); ``tests/test_amplifier.py`` (the held first-stage current of an
+       ideal tanh stage).
    * - S2
      - First-integrator noise and both OTA1 margins bind on the extracted
        layout, but the only configuration is of kind models, which judges the
@@ -145,7 +152,9 @@ of its part on the pending list.
      - The drawn first integrator gets its own configuration of kind analog
        that runs noise_first and stability_first on the extracted netlist at
        every corner with the same limits.
-     - Pending item ``layout_integrator_first``.
+     - ``signoff/integrator_first.toml`` (noise_first at every corner on the
+       extracted netlist), and the extracted netlist in every modulator bench
+       that instantiates the block.
 
 3. Review of the first circuit
 ------------------------------
@@ -212,28 +221,37 @@ and their state are listed below.
        it by more than 1 dB. The point in use has 75.5 dB at worst, the best
        other 76.0 dB, so it is kept.
      - ``doc/loop_sweep.rst`` (made at commit 40277bb); ``tests/test_loop.py``.
-       The model's sndr as the worst of three seeded records comes with the
-       model.
+       Row sndr, the worst of three seeded model records at every corner.
    * - V6
      - The integrators' linear swing was a constant that nothing measured.
      - moderate
-     - Open: the model takes each OTA's gain against output level from
-       transistors. The second stability reading already sits at the loop
-       scaling's peaks.
-     - Pending ``model`` and ``modulator:spec:no_clipping``.
+     - Done. The model takes each OTA's DC transfer against output level
+       from transistors at the corner and runs the integrator through it, so
+       the falling gain compresses and clips. The swing limit is the output
+       level where the incremental gain falls to half, taken on the worse
+       side.
+     - Row no_clipping (``modulator_model.swing_margin_pct``) at every
+       corner.
    * - V7
      - The noise weight does not act on the second stage, whose capacitor is
        set by the resistor bound.
      - moderate
-     - Open: the datasheet states it.
-     - Pending ``datasheet``; the capacitance row.
+     - Done. The datasheet's capacitance section states that C2 follows from
+       the resistor bound and the loop coefficient, and that the 35.5 %
+       saving is the first stage's.
+     - The capacitance row; ``doc/datasheet.rst`` section 6.
    * - V8
      - Comparator offset, hysteresis and metastability were unmeasured, and
        OTA2 was loaded by the comparator in reset only.
      - moderate
-     - stability_second now reads with the comparator evaluating as well and
-       keeps the worst. The comparator bench for the model is open.
-     - stability_second; pending ``model``.
+     - Done. stability_second reads with the comparator evaluating as well
+       and keeps the worst. ``telemetry/comparator.py`` finds both switching
+       thresholds by successive approximation in a seeded mismatch sample and
+       with mismatch off, and times the latch and the DAC from 1 uV to
+       100 mV of input. The model uses the offset, the hysteresis and the
+       delay against input amplitude.
+     - stability_second; the parameter table printed by ``modulator_model``;
+       ``tests/test_comparator.py``.
    * - V9
      - Figures did not name their run.
      - minor

@@ -631,7 +631,7 @@ def lead_lag(frequency, response, gain):
     below = frequency <= 3 * two
     f = frequency[below]
     measured = response[below]
-    middle = (np.abs(measured) > 30) & (np.abs(measured) < gain / 30)
+    middle = (np.abs(measured) > 5) & (np.abs(measured) < gain / 10)
     if np.count_nonzero(middle) < 3:
         raise AmplifierError("too few points between the first pole and unity gain to read the gain-bandwidth")
     estimate = float(np.median(np.abs(measured[middle]) * f[middle]))
