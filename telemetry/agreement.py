@@ -97,8 +97,8 @@ def constant(template, name):
     return float(value) * {"": 1.0, "n": 1e-9, "u": 1e-6}[suffix]
 
 
-def transistor_runs(folder, header, cells, root):
-    """Both DC runs at once, one thread each."""
+def start_runs(folder, header, cells, root):
+    """Both DC runs started at once, one thread each."""
     with open(DECK) as handle:
         template = handle.read()
     jobs = []
@@ -111,6 +111,11 @@ def transistor_runs(folder, header, cells, root):
         log = open(os.path.join(folder, f"agreement_{tag}.log"), "w")
         jobs.append((vin, data, log, subprocess.Popen(["ngspice", "-b", path], stdout=log,
                                                        stderr=subprocess.STDOUT, cwd=folder)))
+    return template, jobs
+
+
+def finish_runs(jobs):
+    """Means of the finished runs, with their state files."""
     runs = []
     for vin, data, log, job in jobs:
         job.wait()
@@ -120,7 +125,7 @@ def transistor_runs(folder, header, cells, root):
         if job.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise AgreementError(f"ngspice failed on the run at {vin} V, see {log.name}")
         runs.append((vin, data, read_mean(text)))
-    return template, runs
+    return runs
 
 
 def main():
@@ -130,8 +135,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     root = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
 
-    parameters = model.measured_parameters(folder, header, cells)
-    template, runs = transistor_runs(folder, header, cells, root)
+    # the transistor runs go on while the blocks are characterised
+    template, jobs = start_runs(folder, header, cells, root)
+    try:
+        parameters = model.measured_parameters(folder, header, cells)
+    except BaseException:
+        for *_, job in jobs:
+            job.kill()
+        raise
+    runs = finish_runs(jobs)
     first_edge, period = constant(template, "first_edge"), constant(template, "period")
 
     errors = []
