@@ -126,9 +126,99 @@ C2 follows from the loop coefficient and that resistance. Its noise share would
 allow a capacitor about 195 times smaller. A resistor T-network or a current
 divider in the second stage would let its weight act.
 
-@@MODEL@@
+7. Behavioural model
+--------------------
 
-@@DECIMATOR@@
+7.1 Equations
+~~~~~~~~~~~~~
+
+The SNDR, SFDR and swing rows are held by a Python model of the loop
+(``telemetry/model.py``), because a 65,536-period transistor record takes
+several CPU hours. The model steps both integrators in state space between DAC
+edges with fourth-order Runge-Kutta, at a step set by the fastest eigenvalue of
+the linearised loop (about 126 steps a period at tt). Every quantity is
+differential, with e at an OTA's inputs and v at its outputs.
+
+::
+
+   (C1 + Cp1) de1/dt = (u - e1)/(Rin + Rs) + (vd1 - e1)/Rd1 - C1 dv1/dt
+   Cp2 de2/dt        = (v1 - e2)/R21 + (vd2 - e2)/Rd2 - ib,   ib = (e2 + v2 - q)/Rz,   C2 dq/dt = ib
+   Cc dm/dt          = I(e + en) - I(F^-1(m))
+   dv/dt             = p2 (m - v) + (p2/z) dm/dt
+
+Each OTA is its first stage's output current I(e), measured with the
+first-stage outputs held, into an effective Miller capacitance Cc = gm/(2 pi
+GBW). Its node m settles where the measured DC transfer v = F(e) puts it, so
+the falling gain near the rails compresses and clips the integrator, and I(e)
+saturating at the tail current slews it. The second pole p2 and, for OTA2, the
+left half-plane zero z of its Miller branch follow a fit of the open-loop gain.
+The comparator decides on v2 at the rising edge against its offset and
+hysteresis, and both DACs move after the measured clock-to-DAC delay for the
+comparator's input amplitude. Every first-DAC transition adds the measured
+transition charge. The thermal noise of every resistor (res_high_po has no
+voltage coefficient in the kit, so the resistors are linear) and each OTA's
+input noise, shaped to its .noise spectrum, are held for one period at a time
+from seeded generators. With every error switched off the model reproduces the
+ideal loop's bitstream bit for bit (``tests/test_model.py``).
+
+7.2 Parameters
+~~~~~~~~~~~~~~
+
+``modulator_model`` measures every parameter itself at its corner, on the
+extracted integrator_first and the schematics of the other blocks, before it
+runs. Its blocks are listed below.
+
+==========================  ====================================================  =========================
+Parameter                   Block simulation                                      Code
+==========================  ====================================================  =========================
+R, C, Cp, DAC line delay    AC of each integrator, three excitations              ``telemetry/amplifier.py``
+I(e), tail current          DC sweep of e with the first-stage outputs held       ``telemetry/amplifier.py``
+F(e), half-gain level       DC transfer, next stage as load                       ``telemetry/amplifier.py``
+GBW, p2, z                  open-loop AC gain with the integrator's own loads     ``telemetry/amplifier.py``
+en(f)                       .noise, resistors' thermal part removed               ``telemetry/amplifier.py``
+Offset, hysteresis          successive approximation, seeded mismatch sample 1    ``telemetry/comparator.py``
+Delay against amplitude     input steps from 1 uV to 100 mV                       ``telemetry/comparator.py``
+DAC levels                  settled DAC outputs into integrator_first and Rd2     ``telemetry/comparator.py``
+Transition charge           forced decisions into integrator_first (V10 bench)    ``telemetry/transition.py``
+==========================  ====================================================  =========================
+
+@@PARAMETERS@@
+
+7.3 Results
+~~~~~~~~~~~
+
+@@MODEL_RESULTS@@
+
+8. Sinc3 decimator
+------------------
+
+``rtl/sinc3_decimator.sv`` is a third-order CIC filter that decimates the
+bitstream by 128. Its registers are 22 bits wide (1 + 3 log2 128), because
+the sum S of the sinc3 weights over the 0 and 1 bits lies in 0 to 2^21 and
+every register may wrap modulo 2^22. The word is (S - 2^20 + 16) >> 5, which
+is round((2 m - 1) 32768) for a stream mean m, in two's complement. All ones
+gives 32768, which is held at 32767. Its ports are listed below.
+
+==========  =========  ===========================================================
+Port        Direction  Function
+==========  =========  ===========================================================
+clk         input      5.12 MHz, DOUT sampled on the rising edge
+rst_n       input      reset, asserted asynchronously, released by a two-stage synchroniser
+bit_in      input      bitstream (DOUT)
+data[15:0]  output     word, two's complement, 40 kS/s
+valid       output     high for one clock in 128, with each new word
+==========  =========  ===========================================================
+
+DOUT changes within a few nanoseconds of the falling clock edge, so at 55 %
+duty it is stable for more than 84 ns before the rising edge that samples it.
+The block leaves reset on the third rising edge after rst_n rises. A word
+loaded on edge e weighs the bits sampled up to edge e - 3, and its first two
+words after reset hold the filter's fill. The port is declared unsigned in
+the RTL, because OpenSTA's Verilog reader refuses a signed port in the
+synthesised netlist. The figures below come from the three command benches of
+``signoff/modulator.toml``.
+
+@@DECIMATOR_TABLE@@
 
 9. Layout
 ---------

@@ -422,14 +422,7 @@ xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
 xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
 
 * wire loads of the top level
-cwd1p  d1p   0 20f
-cwd1n  d1n   0 20f
-cwd2p  d2p   0 20f
-cwd2n  d2n   0 20f
-cwq    q     0 10f
-cwqb   qb    0 10f
-cdout  dout  0 50f
-
+{switch_loads}
 * both DACs into Rd2 and a bench VCM
 xrd1p  d1p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
 xrd1n  d1n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
@@ -485,17 +478,7 @@ vsd1n  d1n_sw d1n 0
 vsd2p  d2p_sw d2p 0
 vsd2n  d2n_sw d2n 0
 
-* wire loads of the top level
-cw1p   out1p 0 15f
-cw1n   out1n 0 15f
-cwd1p  d1p   0 20f
-cwd1n  d1n   0 20f
-cwd2p  d2p   0 20f
-cwd2n  d2n   0 20f
-cwq    q     0 10f
-cwqb   qb    0 10f
-cdout  dout  0 50f
-
+{wire_loads}
 * second DAC into Rd2 and a bench VCM
 xrd2p  d2p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
 xrd2n  d2n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
@@ -542,7 +525,7 @@ def search_deck(header, cells, text, data, seed, mismatch, steps=SEARCH_STEPS):
     starts = edges - INPUT_LEAD
     updates = edges[[1, 3]] + PERIOD / 2 + UPDATE_DELAY
     return SEARCH_DECK.format(
-        seed=int(seed), mismatch=int(mismatch), data=data, block=f"{block:.6e}",
+        switch_loads=transition.SWITCH_LOADS, seed=int(seed), mismatch=int(mismatch), data=data, block=f"{block:.6e}",
         preset0=f"{starts[0]:.6e}", trial0=f"{starts[1]:.6e}", preset1=f"{starts[2]:.6e}", trial1=f"{starts[3]:.6e}",
         hold=f"{PERIOD - 1e-9:.6e}", update0=f"{updates[0]:.6e}", update1=f"{updates[1]:.6e}",
         update_width=f"{UPDATE_WIDTH:.6e}", rate=f"{FIRST_STEP / (UPDATE_WIDTH + 1e-9):.6e}",
@@ -552,7 +535,7 @@ def search_deck(header, cells, text, data, seed, mismatch, steps=SEARCH_STEPS):
 
 def sweep_deck(header, cells, text, data, schedule):
     return SWEEP_DECK.format(
-        data=data, drive=sweep_source(schedule.inputs), vectors=SWEEP_VECTORS,
+        wire_loads=transition.OUTPUT_LOADS + transition.SWITCH_LOADS, data=data, drive=sweep_source(schedule.inputs), vectors=SWEEP_VECTORS,
         stop=f"{edge_times(len(schedule.inputs) + 1)[-1]:.6e}", **common(header, cells, text))
 
 

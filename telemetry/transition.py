@@ -173,6 +173,21 @@ def second_dac_load(text):
     return device.model, netlist.number(device.parameters["l"])
 
 
+# wire loads of the top level, for the benches that rebuild part of it
+OUTPUT_LOADS = """* wire loads of the top level
+cw1p   out1p 0 15f
+cw1n   out1n 0 15f
+"""
+SWITCH_LOADS = """cwd1p  d1p   0 20f
+cwd1n  d1n   0 20f
+cwd2p  d2p   0 20f
+cwd2n  d2n   0 20f
+cwq    q     0 10f
+cwqb   qb    0 10f
+cdout  dout  0 50f
+"""
+
+
 DECK = """* transition: comparator, feedback_dac and integrator_first, forced decisions
 .include {header}
 .include {cells}
@@ -186,17 +201,7 @@ xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
 xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
 xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
 
-* wire loads of the top level
-cw1p   out1p 0 15f
-cw1n   out1n 0 15f
-cwd1p  d1p   0 20f
-cwd1n  d1n   0 20f
-cwd2p  d2p   0 20f
-cwd2n  d2n   0 20f
-cwq    q     0 10f
-cwqb   qb    0 10f
-cdout  dout  0 50f
-
+{wire_loads}
 * second DAC into Rd2 and a bench VCM
 xrd2p  d2p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
 xrd2n  d2n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
@@ -251,7 +256,8 @@ def deck(header, cells, text, folder, held, reltol=1e-5, max_step=0.2e-9):
         ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
         half_period=f"{PERIOD / 2 - 1e-9:.6e}", stop=f"{stop:.6e}",
         drive_p=input_source(held, 1), drive_n=input_source(held, -1),
-        data=os.path.join(folder, "transition.txt"), reltol=f"{reltol:g}", max_step=f"{max_step:.3g}")
+        data=os.path.join(folder, "transition.txt"), reltol=f"{reltol:g}", max_step=f"{max_step:.3g}",
+        wire_loads=OUTPUT_LOADS + SWITCH_LOADS)
 
 
 def read_samples(path, held, vdd):
