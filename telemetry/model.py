@@ -31,8 +31,10 @@ zero and v follows the capacitor's charge directly.
 The comparator decides on v2 at the rising edge against its offset and
 hysteresis, and both DACs move after a delay that grows as the comparator's
 input shrinks. Every first-DAC transition adds the charge of a fixed time of
-full-scale DAC current, whatever its direction. Resistor, OTA input noise are
-held for one period at a time.
+full-scale DAC current, whatever its direction. The DAC levels are measured
+at the switch outputs under their resistor loads, so they carry the switches'
+drop. The kit's res_high_po has no voltage coefficient, so every resistor is
+linear. Resistor and OTA input noise are held for one period at a time.
 """
 
 import math
@@ -104,6 +106,7 @@ class Dac:
     second_one_v: float = -loop.DAC_VOLTS
     second_zero_v: float = loop.DAC_VOLTS
     transition_s: float = 0.0         # extra charge per first-DAC transition
+    switch_ohm: float = 0.0           # in series with Rd, its drop is already in the levels
 
     @property
     def full_scale_v(self):
@@ -597,7 +600,7 @@ def from_blocks(first, second, comparator, transition_s, temp):
     levels, delays = decided_delays(comparator.delay_input_v, comparator.delay_s)
     quantiser = Quantiser(comparator.offset_v, comparator.hysteresis_v, levels, delays)
     dac = Dac(comparator.dac1_one_v, comparator.dac1_zero_v, comparator.dac2_one_v, comparator.dac2_zero_v,
-              transition_s)
+              transition_s, comparator.switch_ohm)
     return Parameters(model_stage(first, SOURCE_OHM), model_stage(second), quantiser, dac, temp)
 
 
@@ -655,6 +658,7 @@ def parameter_lines(parameters):
         ("dac1_zero_v", dac.first_zero_v),
         ("dac2_one_v", dac.second_one_v),
         ("dac2_zero_v", dac.second_zero_v),
+        ("dac_switch_ohm", dac.switch_ohm),
         ("transition_charge_ps", dac.transition_s * 1e12),
         ("temperature_c", parameters.temp),
     ]
