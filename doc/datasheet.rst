@@ -231,4 +231,30 @@ columns. The nets that the stability bench breaks are labelled.
 
 .. image:: layout_integrator_first.png
 
-@@OPEN@@
+10. Open items and limitations
+------------------------------
+
+Every binding row of the specification is met at every corner (section 4),
+and ``signoff/pending`` holds no row. The limits of what was run are listed
+below.
+
+- The transistor runs of the whole modulator (``modulator_dc``,
+  ``model_agreement`` and the tone runs) use the project's reltol of 1e-3. At
+  that tolerance the comparator's latch decision follows the time step, and
+  its two switching thresholds lie about ±4.5 mV apart with 0.5 ns steps,
+  against less than 1 uV at 1e-4, where the comparator bench runs. The tone
+  run at 1e-4 (``make tone-fine``) has not finished within the time given to
+  it.
+- Magic extracts integrator_first with its capacitance only, so the wiring's
+  resistance is not in any extracted figure.
+- The comparator's offset in the model is that of one fixed mismatch sample
+  (sample 1), and the model's OTAs are nominal. The mean at +0.4 V over
+  mismatch is a transistor row of its own.
+- The model treats a decision on an input below 1 uV, the smallest level of
+  the comparator's delay curve, as taken on time. The latch resolved 1 uV
+  within 1.8 ns at tt, ss_cold and ff_hot, against 96 ns to the falling edge
+  (``python3 -m telemetry.comparator`` run at those corners at commit
+  564bd9e).
+- Thermal noise in ngspice's transient is absent, so noise figures are .noise
+  estimates of the first integrator and the model's seeded noise.
+@@CPU@@

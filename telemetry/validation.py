@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
 # validation.py   model beside the transistor tone runs
 # ------------------------------------------------------------------------------
-"""python3 -m telemetry.validation TONE_FOLDER MODEL_FOLDER OUT.rst
+"""python3 -m telemetry.validation TONE_FOLDER MODEL_FOLDER OUT.rst [TONE_COMMIT]
 
 TONE_FOLDER holds one `signoff sim` run of modulator_tone per corner
 (TONE_FOLDER/CORNER), MODEL_FOLDER one run of model_tone over the same
-corners. The record is written whatever the difference.
+corners. The record is written whatever the difference. TONE_COMMIT names
+the commit of the transistor runs where it is not the current one.
 """
 
 import glob
@@ -64,13 +65,16 @@ def table(rows):
     return "\n".join(lines)
 
 
-def write(tone_folder, model_folder, output):
+def write(tone_folder, model_folder, output, tone_commit=None):
     rows = []
     for corner in CORNERS:
         transistor = read_figures(only(os.path.join(tone_folder, corner, "spec", "modulator_tone", corner, "post.log")))
         behaviour = read_figures(only(os.path.join(model_folder, "spec", "model_tone", corner, "command.log")))
         rows += [(corner, "transistor", transistor), (corner, "model", behaviour)]
     name = os.path.basename(output)
+    made = f"commit {commit()}"
+    if tone_commit:
+        made = f"commit {commit()}, with the transistor runs made at commit {tone_commit}"
     text = f""".. {'-' * 76}
 .. {name}   model against the transistor tone runs
 .. {'-' * 76}
@@ -92,7 +96,7 @@ same FFT code. The transistor transient has no device noise either.
 ----------
 
 The table below was written by ``python3 -m telemetry.validation`` from the
-runs at commit {commit()}.
+model runs at {made}.
 
 {table(rows)}
 """
@@ -101,7 +105,7 @@ runs at commit {commit()}.
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__.strip().splitlines()[0], file=sys.stderr)
         return 2
     try:
