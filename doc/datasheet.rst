@@ -72,7 +72,58 @@ ff_hot     ff       1.89 V  125 C        low
 ff_cold    ff       1.89 V  -40 C        low
 =========  =======  ======  ===========  ======================
 
-@@SPECIFICATION@@
+4. Specification
+----------------
+
+The table below gives each row of the specification and the project's own
+rows, with the least, typical (tt) and greatest figure over the five corners of
+section 3. Every figure comes from ``signoff run signoff/modulator.toml`` at
+commit a7ef437, read from its ``spec/table.md`` and ``spec/values.csv``. In
+that run integrator_first is its extracted layout (capacitance only) in every
+bench that instantiates it, and the other blocks are their schematics. Source
+"model" is the behavioural model of section 7 with parameters measured on
+those netlists at the same corner. The transistor rows are ngspice transients
+from a supply ramp.
+
+======================================================  ===========  ========  ========  ========  =====  =======================================
+Row                                                     Limit        Least     Typical   Greatest  Unit   Source (bench, netlist)
+======================================================  ===========  ========  ========  ========  =====  =======================================
+SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of 3 seeds   >= 70        78.1      80.4      80.4      dB     modulator_model, model
+SNDR, stretch                                           >= 74        78.1      80.4      80.4      dB     modulator_model, model
+SFDR, same record                                       >= 78        86.1      86.9      91.2      dB     modulator_model, model
+Swing margin below half OTA gain, both integrators      >= 0         58.0      70.1      72.1      %      modulator_model, model
+Model against transistor mean at +-0.4 V                <= 0.01      0         0         0                model_agreement, tt only
+Mean at +0.4 V, last 256 of 320 periods                 0.73..0.77   0.750     0.750     0.750            modulator_dc, transistors
+Mean at +0.4 V, 6 mismatch samples                      0.73..0.77   0.746     .         0.754            modulator_dc, tt only
+Mean at -0.4 V                                          0.23..0.27   0.250     0.250     0.250            modulator_dc, tt only
+Power, supply, references and bias input                <= 1700      .         414       .         uW     modulator_dc, tt only
+First-integrator noise, 10 Hz to 20 kHz, 125 C          <= 55        27.6      29.1      30.4      uVrms  noise_first, .noise, extracted
+OTA1 phase margin, differential                         >= 55        71.2      83.2      97.6      deg    stability_first, extracted
+OTA1 phase margin, common mode                          >= 55        66.6      69.7      73.4      deg    stability_first, extracted
+OTA2 phase margin, differential                         >= 55        73.9      80.8      87.1      deg    stability_second, schematic
+OTA2 phase margin, common mode                          >= 55        65.4      75.6      87.2      deg    stability_second, schematic
+Capacitance below the uniform budget, stretch           >= 30        .         35.5      .         %      capacitance, schematic sizes
+Least tail VDS, integrator_first (own row)              >= 150       238.7     293.5     356.4     mV     stability_first, extracted
+Least tail VDS, integrator_second (own row)             >= 150       200.8     246.3     297.9     mV     stability_second, schematic
+Charge per first-DAC transition (own row)               -14..14      -2.1      2.4       3.1       ps     transition, extracted integrator_first
+Decimator words compared                                >= 256       .         270       .                decimator_bench, Icarus
+Decimator words wrong                                   <= 0         .         0         .                decimator_bench, Icarus
+Decimator output bits unknown after reset               <= 0         .         0         .                decimator_reset, Icarus
+Decimator slack, ss_100C_1v60, 5 % derate               >= 0         .         1.08      .         ns     decimator_flow, routed
+Decimator slack, ff_n40C_1v95, 5 % derate               >= 0         .         0.16      .         ns     decimator_flow, routed
+Decimator routing violations                            <= 0         .         0         .                decimator_flow, routed
+======================================================  ===========  ========  ========  ========  =====  =======================================
+
+A dot marks a figure with one value. The OTA margins are the lower of the
+readings at rest and with the outputs offset to their -6 dBFS peak, and
+stability_second reads with the comparator in reset and evaluating. The SNDR is taken on the
+bitstream, because the sinc3 response droops towards 20 kHz.
+
+OTA1's differential loop gain in its integrator at tt, from the Tian probe of
+stability_first in the same run, is shown below. It rises through 0 dB near
+100 Hz, and the margin is read at its downward crossing near 12 MHz.
+
+.. image:: ota1_loop_gain_tt.png
 
 5. Budgets
 ----------
@@ -87,17 +138,38 @@ first integrator's gain in the band. The figures below are .noise estimates of
 the extracted integrator_first (ngspice has no periodic noise analysis) and
 the model's noise-free SQNR.
 
-@@NOISE@@
+============================================  ================  =====================  ==============================
+Contributor                                   Typical           Worst corner           Source
+============================================  ================  =====================  ==============================
+First integrator (Rin, Rd1, OTA1), 125 C      29.1 uVrms        30.4 uVrms (ss)        noise_first, extracted
+Second stage, referred to the input, 125 C    1.3 uVrms         .                      ``make sizing``
+Quantisation, noise-free model record         21.1 uVrms        27.4 uVrms (ss_hot)    modulator_model, sqnr_db
+All, worst of three seeded model records      27.2 uVrms        35.0 uVrms (ss_hot)    modulator_model, sndr_db
+============================================  ================  =====================  ==============================
+
+The input-referred noise density of integrator_first at tt and 27 C, from the
+.noise run of ``modulator_model``'s characterisation in the same run, is
+shown below. Flicker noise of the OTA1 pair sets the corner near 1 kHz, and
+the thermal floor is the resistors'.
+
+.. image:: noise_first_tt.png
+
+The model's records take each resistor's noise at the corner's own
+temperature, so at tt (27 C) they hold less thermal noise than the 125 C row
+above. The model's SNDR of 78.1 dB at ss_hot is the specification's SNDR,
+8.1 dB above its limit of 70 dB and 4.1 dB above the stretch goal.
 
 5.2 Power
 ~~~~~~~~~
 
 The power row counts the supply, both references, VCM and the bias input over
 the last 256 of 320 periods at +0.4 V (``modulator_dc``, tt). The design
-currents are 150 µA for integrator_first, 120 µA for integrator_second and
-about 40 µA of average switching current in the comparator and DAC drivers.
+currents are 150 µA for integrator_first, 120 µA for integrator_second, 40 µA
+for the comparator and DAC drivers and 30 µA for the bias block.
 
-@@POWER@@
+The modulator draws 414 uW at tt (``modulator_dc``, commit a7ef437),
+against a limit of 1700 uW. The run reads the total at the pins, so the
+blocks' shares are the design currents above and were not measured apart.
 
 6. Capacitance sizing
 ---------------------
@@ -182,12 +254,94 @@ DAC levels                  settled DAC outputs into integrator_first and Rd2   
 Transition charge           forced decisions into integrator_first (V10 bench)    ``telemetry/transition.py``
 ==========================  ====================================================  =========================
 
-@@PARAMETERS@@
+The parameters that the model measured in the run of section 4 are listed
+below, one column a corner, as ``modulator_model`` prints them. Rin carries
+the bench source's 1 kΩ. Noise densities are referred to the OTA's input (e).
+
+===================================  ========  ========  ========  ========  ========
+Parameter                            tt        ss_cold   ss_hot    ff_hot    ff_cold
+===================================  ========  ========  ========  ========  ========
+Rin + source (kΩ)                    367.1     392.9     428.6     343.6     315.0
+Rd1 (kΩ)                             366.1     391.9     427.6     342.6     314.0
+C1 (pF)                              2.355     2.654     2.654     2.076     2.076
+Summing node, first (fF)             633       694       619       586       645
+Rd1 line delay (ps)                  2246      2597      2833      1943      1781
+OTA1 gm (uS)                         276.8     311.7     232.0     239.5     322.7
+OTA1 first-stage current limit (uA)  30.0      28.9      30.1      31.1      30.0
+OTA1 GBW (MHz)                       16.8      17.2      12.4      17.6      22.5
+OTA1 second pole (MHz)               20.3      37.0      14.7      12.9      28.7
+OTA1 DC gain (dB)                    71.8      71.7      71.6      71.2      72.2
+OTA1 half-gain level (V)             1.49      1.39      1.31      1.49      1.55
+OTA1 noise at 1 kHz (nV/sqrt(Hz))    48.2      43.3      55.9      54.8      42.3
+R21 (kΩ)                             355.6     380.5     415.7     332.9     304.7
+Rd2 (kΩ)                             684.3     732.2     800.0     640.7     586.4
+Rz (kΩ)                              62.5      66.9      73.0      58.5      53.6
+C2 (pF)                              1.800     2.041     2.041     1.576     1.576
+Summing node, second (fF)            54.6      59.6      57.9      50.0      51.7
+OTA2 gm (uS)                         296.3     320.9     242.9     261.6     346.2
+OTA2 first-stage current limit (uA)  33.3      31.3      32.8      35.4      34.0
+OTA2 GBW (MHz)                       47.8      46.6      34.8      46.6      63.3
+OTA2 Miller zero (MHz)               44.0      33.6      34.4      51.6      56.9
+OTA2 second pole (MHz)               136.6     179.9     110.6     89.3      168.5
+OTA2 DC gain (dB)                    62.4      62.5      61.8      57.9      62.7
+OTA2 half-gain level (V)             1.34      1.24      1.12      1.39      1.50
+OTA2 noise at 1 kHz (nV/sqrt(Hz))    131.9     119.1     157.3     153.4     115.0
+Comparator offset, sample 1 (mV)     -4.00     -3.14     -5.24     -4.82     -3.40
+Comparator hysteresis (uV)           -0.4      12.6      7.0       0.0       0.3
+Clock to DAC edge (ns)               98.39     98.69     98.53     98.21     98.27
+DAC1 levels (V)                      ±0.7976   ±0.7971   ±0.7975   ±0.7978   ±0.7975
+DAC2 levels (V)                      ±0.7985   ±0.7983   ±0.7985   ±0.7986   ±0.7985
+Transition charge (ps)               2.60      2.79      2.08      -2.25     0.91
+===================================  ========  ========  ========  ========  ========
+
+The Rd1 line delay is that of the extracted resistor units with their wiring
+into the summing node. The clock-to-DAC delay is flat within 1 ps from 1 uV to
+100 mV of comparator input, so metastability does not reach the DAC edge. The
+model measures the transition charge with 2 ns steps at reltol 1e-4 to keep
+its CPU time down, where it read 2.60 ps at tt against 2.41 ps from the
+transition bench's 0.2 ns steps at 1e-5.
 
 7.3 Results
 ~~~~~~~~~~~
 
-@@MODEL_RESULTS@@
+Each corner runs three records of 65,536 periods with noise from seeds 1, 2
+and 3 and one without noise, each after 1,024 periods of settling, with a
+-6 dBFS tone on bin 64 (5.000 kHz). The SNDR and SFDR rows take the worst
+seeded record. The peaks are the largest of all four records. The run is that
+of section 4.
+
+========  =========  =========  =========  =======  =======  ==========
+Corner    SNDR (dB)  SFDR (dB)  SQNR (dB)  Peak 1   Peak 2   Swing
+                                           (V)      (V)      margin (%)
+========  =========  =========  =========  =======  =======  ==========
+tt        80.35      86.91      82.53      0.445    0.355    70.1
+ss_cold   79.73      88.77      81.42      0.389    0.310    72.1
+ss_hot    78.13      86.09      80.27      0.373    0.294    71.6
+ff_hot    79.69      86.52      82.22      0.588    0.492    60.4
+ff_cold   79.32      91.15      80.93      0.649    0.565    58.0
+========  =========  =========  =========  =======  =======  ==========
+
+The spectrum of the tt record with seed 1 is shown below (4-term
+Blackman-Harris window, 0 dBFS for a full-scale sine of the bitstream).
+
+.. image:: model_spectrum_tt.png
+
+In every record HD3 lies between -85 and -97 dBc and HD2 at or below
+-92 dBc, each summed over the window's main lobe. No DAC edge fell past its
+period in any record.
+
+``model_agreement`` runs the transistor modulator at +0.4 V and -0.4 V for
+320 periods from a supply ramp, and the model, without noise, from the
+transistor run's states just before rising edge 64. Both give means of 0.750
+and 0.250 over the same 256 decisions at tt, so the difference is 0 against
+the limit of 0.01.
+
+At the ends of the clock's duty range the model holds every row at ff_cold,
+ff_hot and ss_cold with low RC (``make crossings``, commit e67b63e,
+``doc/crossings_model.rst``). The worst case is 55 % duty at ss_cold with low
+RC, with 77.1 dB SNDR, 83.1 dB SFDR and a swing margin of 37.9 %.
+
+@@VALIDATION@@
 
 8. Sinc3 decimator
 ------------------
@@ -218,7 +372,26 @@ the RTL, because OpenSTA's Verilog reader refuses a signed port in the
 synthesised netlist. The figures below come from the three command benches of
 ``signoff/modulator.toml``.
 
-@@DECIMATOR_TABLE@@
+================================================  =======  =========
+Figure                                            Limit    Value
+================================================  =======  =========
+Words compared with the reference model           >= 256   270
+Words that differ from the reference model        <= 0     0
+Output bits unknown after reset, six words        <= 0     0
+Worst setup or hold slack, ss_100C_1v60, 5 %      >= 0     1.08 ns
+Worst setup or hold slack, ff_n40C_1v95, 5 %      >= 0     0.16 ns
+Detailed-routing violations                       <= 0     0
+Cells (158 flip-flops, 194 repair buffers)                 1,473
+Cell area / die area                                       12,996 / 26,047 µm²
+================================================  =======  =========
+
+The testbench compares every word after reset with a direct sum of the last
+382 bits under the sinc3 weights, for a model bitstream of the -6 dBFS tone,
++0.4 V and -0.4 V DC from the ideal loop, and all ones, all zeros and an
+alternating pattern after a reset in mid-word. The reset test starts with
+rst_n and bit_in unknown. The flow repairs hold with a margin of 0.2 ns,
+because 0.1 ns left only 0.06 ns at the fast corner. The flow is the stock
+OpenROAD flow on sky130hd with both Liberty corners (``flow/config.mk``).
 
 9. Layout
 ---------

@@ -347,8 +347,9 @@ def noise_rows(parameters, count, seed):
     temp = parameters.temp
     for stage, (resistor, dac, amplifier) in ((parameters.first, (N_IN1, N_D1, N_OTA1)),
                                               (parameters.second, (N_IN2, N_D2, N_OTA2))):
-        rows[resistor] = thermal_noise(generator, count, stage.input_ohm, temp)
-        rows[dac] = thermal_noise(generator, count, stage.dac_ohm, temp)
+        # one resistor on each side, so the differential noise is that of twice R
+        rows[resistor] = thermal_noise(generator, count, 2 * stage.input_ohm, temp)
+        rows[dac] = thermal_noise(generator, count, 2 * stage.dac_ohm, temp)
         if not stage.amplifier.ideal and len(stage.amplifier.noise_hz):
             rows[amplifier] = shaped_noise(generator, count, stage.amplifier.noise_hz, stage.amplifier.noise_v)
     return rows

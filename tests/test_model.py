@@ -109,6 +109,15 @@ def test_shaped_noise_follows_density():
     assert np.var(white) == pytest.approx((2e-8) ** 2 * model.CLOCK_HZ / 2, rel=0.02)
 
 
+def test_differential_resistor_noise(real):
+    parameters = model.ideal_parameters(real)
+    rows = model.noise_rows(parameters, 200000, 3)
+    per_side = kit.thermal_density(parameters.first.input_ohm, parameters.temp) * model.CLOCK_HZ / 2
+    assert np.var(rows[model.N_IN1]) == pytest.approx(2 * per_side, rel=0.02)
+    assert np.var(rows[model.N_D2]) == pytest.approx(
+        2 * kit.thermal_density(parameters.second.dac_ohm, parameters.temp) * model.CLOCK_HZ / 2, rel=0.02)
+
+
 def test_noise_rows_off_without_seed(real):
     rows = model.noise_rows(model.ideal_parameters(real), 100, None)
     assert rows.shape == (6, 100) and not rows.any()
