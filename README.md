@@ -47,42 +47,59 @@ The picture is generated from the GDS by `doc/layout_png.py` (`make layout-png`)
 
 ## 2. Results
 
+The datasheet (`doc/datasheet.rst`) gives every figure with its source, the
+budgets, the model's parameters at each corner and the decimator's interface.
 The figures below are the worst over the five corners of the locked limits
 (tt; ss at 1.71 V, -40 C and 125 C with high R and C; ff at 1.89 V, 125 C and
--40 C with low R and C) unless a corner is named. The extracted column was made
-by `signoff run signoff/modulator.toml` and `signoff run
-signoff/integrator_first.toml` at commit 108a8b5 and read from their
-`spec/table.md` and `spec/values.csv`. In those runs integrator_first is its
-extracted layout (capacitance only) and every other block is its schematic, so
-rows whose bench holds no integrator_first are schematic figures. The schematic
-column was made by `signoff sim signoff/modulator.toml noise_first
-stability_first --schematic` at every corner at commit 7b97a82, whose
-integrator_first is the same as at 108a8b5.
+-40 C with low R and C) unless a corner is named. They were made by `signoff
+run signoff/modulator.toml` at commit a7ef437 and read from its
+`spec/table.md`, except the model rows, which come from `signoff sim
+signoff/modulator.toml modulator_model` at all five corners at commit 52c0760,
+after the model's resistor noise was corrected. In those runs integrator_first
+is its extracted layout (capacitance only) and every other block is its
+schematic.
 
-| Row | Limit | Schematic | Extracted | Where |
+| Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Bitstream mean at +0.4 V, last 256 of 320 periods | 0.73 to 0.77 | | 0.750 | every corner |
-| The same over 6 mismatch samples | 0.73 to 0.77 | | 0.746 to 0.754 | tt |
-| Bitstream mean at -0.4 V | 0.23 to 0.27 | | 0.250 | tt |
-| Power from supply, references and bias input | at most 1700 µW | | 414 µW | tt |
-| First-integrator input noise, 10 Hz to 20 kHz at 125 C (.noise estimate) | at most 55 µVrms | 30.1 µVrms | 30.4 µVrms | ss_cold, ss_hot |
-| OTA1 phase margin, differential | at least 55° | 78.0° | 71.2° | ff_hot |
-| OTA1 phase margin, common mode | at least 55° | 73.1° | 66.6° | ff_hot |
-| OTA2 phase margin, differential / common mode | at least 55° | 73.9° / 65.4° | | ff_hot |
-| Least tail VDS, integrator_first (own row) | at least 150 mV | 239 mV | 239 mV | ss_cold |
-| Least tail VDS, integrator_second (own row) | at least 150 mV | 201 mV | | ss_cold |
-| Charge of every first-DAC transition (own row) | -14 to 14 ps | | -2.1 to 3.1 ps | ff_hot, ss_cold |
-| Integrating capacitance below the uniform budget (stretch) | at least 30 % | 35.5 % | | tt |
-| integrator_first DRC (KLayout and Magic full rules), LVS | zero errors, match | | 0 errors, match | |
-| SNDR, SFDR, swing margin, model agreement | | | not measured | the behavioural model is not built yet |
+| SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of three seeded records | at least 70 dB (stretch 74) | @@SNDR@@ | @@SNDR_AT@@ | model |
+| SFDR, the same records | at least 78 dB | @@SFDR@@ | @@SFDR_AT@@ | model |
+| Swing margin of both integrators below half OTA gain | at least 0 % | @@SWING@@ | @@SWING_AT@@ | model |
+| Model against transistor mean at +0.4 V and -0.4 V | at most 0.01 | 0 | tt | model, transistors |
+| Bitstream mean at +0.4 V, last 256 of 320 periods | 0.73 to 0.77 | 0.750 | every corner | transistors |
+| The same over 6 mismatch samples | 0.73 to 0.77 | 0.746 to 0.754 | tt | transistors |
+| Bitstream mean at -0.4 V | 0.23 to 0.27 | 0.250 | tt | transistors |
+| Power from supply, references and bias input | at most 1700 µW | 414 µW | tt | transistors |
+| First-integrator input noise, 10 Hz to 20 kHz at 125 C | at most 55 µVrms | 30.4 µVrms | ss_cold, ss_hot | .noise, extracted |
+| OTA1 phase margin, differential / common mode | at least 55° | 71.2° / 66.6° | ff_hot | extracted |
+| OTA2 phase margin, differential / common mode | at least 55° | 73.9° / 65.4° | ff_hot | schematic |
+| Least tail VDS, integrator_first / integrator_second (own rows) | at least 150 mV | 238.7 / 200.8 mV | ss_cold | extracted / schematic |
+| Charge of every first-DAC transition (own row) | -14 to 14 ps | -2.1 to 3.1 ps | ff_hot, ss_cold | extracted |
+| Integrating capacitance below the uniform budget (stretch) | at least 30 % | 35.5 % | tt | schematic sizes |
+| integrator_first DRC (KLayout and Magic full rules), LVS | zero errors, match | 0 errors, match | | extracted |
+| Decimator words compared / wrong | at least 256 / at most 0 | 270 / 0 | | Icarus |
+| Decimator output bits unknown after reset | at most 0 | 0 | | Icarus |
+| Decimator slack at ss_100C_1v60 / ff_n40C_1v95, 5 % derate | at least 0 ns | 1.08 / 0.16 ns | | routed, stock flow |
+| Decimator detailed-routing violations | at most 0 | 0 | | routed, stock flow |
 
-The sign-off of the modulator ends SIGNOFF OPEN, with every failing item a row
-or part listed in `signoff/pending`, which `.ci/run` prints. The sign-off of
-integrator_first ends SIGNOFF PASS. The four planted faults are caught: a slipped
-Miller unit size in OTA2 (phase margin 31° at tt) and a C1 column wired to the
-wrong side of the drawn integrator (LVS), with the OTA1 Miller slip of the
-schematic caught by LVS as well, and a decimator rounding offset one bit high
-(144 of 270 words wrong).
+Every row is met, and `signoff/pending` is empty. The sign-off of the
+modulator ends @@VERDICT@@, and that of integrator_first SIGNOFF PASS. The five
+planted faults are caught: a slipped Miller unit size in OTA2 (phase margin
+31° at tt), Rz drawn ten times too long in integrator_second (the model's
+SNDR falls below 70 dB), a decimator rounding offset one bit high (144 of 270
+words wrong), and, in integrator_first's own configuration, a C1 column wired
+to the wrong side of the drawn integrator and the OTA1 Miller slip of the
+schematic, both caught by LVS.
+
+The behavioural model (`telemetry/model.py`) steps both integrators in state
+space with every parameter measured by the bench itself at its corner: each
+OTA's first-stage current against its input with slewing, its DC transfer to
+the rails, its gain-bandwidth, second pole and Miller zero, and its .noise
+spectrum, the resistors and capacitors, the comparator's offset, hysteresis
+and delay against input, the DAC levels and the charge of every transition.
+With every error off it reproduces the ideal loop's bitstream bit for bit.
+At 45 % and 55 % clock duty at ff_cold, ff_hot and ss_cold with low RC it
+meets every row (`doc/crossings_model.rst`). Its noise-free spectra are
+recorded beside the transistor tone runs in `doc/model_validation.rst`.
 
 The sinc3 decimator (`rtl/sinc3_decimator.sv`) is a third-order CIC filter that
 decimates the bitstream by 128 with 22-bit registers. For a stream mean m its
@@ -100,23 +117,8 @@ below.
 | `valid` | output | high for one clock in 128, with each new word |
 
 The testbench compares every word after reset with a direct sum of the last 382
-bits under the sinc3 weights. Its stimulus is the ideal loop of the chosen
-design at -6 dBFS and 5 kHz, at +0.4 V and -0.4 V DC, then all ones, all zeros
-and an alternating pattern after a reset in mid-word. The figures below were
-made by `make decimator` at commit 562e93b, and equal those of `signoff sim` on
-the three benches.
-
-| Row | Limit | Value |
-|---|---|---|
-| Words compared with the reference model | at least 256 | 270 |
-| Words that differ from the reference model | at most 0 | 0 |
-| Output bits unknown after reset, six words watched | at most 0 | 0 |
-| Worst setup or hold slack at ss_100C_1v60, 5 % derate | at least 0 ns | 1.08 ns |
-| Worst setup or hold slack at ff_n40C_1v95, 5 % derate | at least 0 ns | 0.16 ns |
-| Detailed-routing violations | at most 0 | 0 |
-
-The routed block holds 1,473 cells (158 flip-flops and 194 timing-repair buffers) with
-12,996 µm² of cell area in a 26,047 µm² die.
+bits under the sinc3 weights. The routed block holds 1,473 cells (158
+flip-flops) with 12,996 µm² of cell area in a 26,047 µm² die.
 
 The transition row holds the charge that every DAC transition adds whatever
 its direction, as a time of full-scale DAC current. Its bound of 14 ps keeps
@@ -134,7 +136,9 @@ input levels a case (`doc/loop_sweep.rst`), the block benches and the DC mean
 at the crossings of the specification's ranges (`doc/crossings.rst`, every row
 met), 30 mismatch samples of the mean and of both OTAs' input offsets
 (`doc/mismatch.rst`, mean 0.746 to 0.754, offset sigma 1.0 mV for OTA1 and
-4.1 mV for OTA2, at commit 108a8b5) and the tone runs.
+4.1 mV for OTA2, at commit 108a8b5), the tone runs, the model at the ends of
+the clock's duty range (`doc/crossings_model.rst`) and the model beside the
+tone runs (`doc/model_validation.rst`, `make model-validation`).
 
 The whole of `.ci/run` on a clean clone with an empty HOME at commit 4c5c2dc
 took 19 minutes 43 seconds of wall time on 8 cores, while three tone runs used
@@ -167,7 +171,8 @@ the plan in `doc/design_review.rst`.
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under
 `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
-`$FLOW_HOME`, Python 3 with NumPy and pytest, and the sign-off command
+`$FLOW_HOME`, Python 3 with NumPy, Numba and pytest (`requirements.txt`;
+Matplotlib only for `make plots`), and the sign-off command
 `signoff`. Only a run of
 `signoff run signoff/modulator.toml` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in
@@ -191,9 +196,12 @@ the loop sweep (`doc/loop_sweep.rst`, about 10 minutes on two cores) and
 `make sizing` prints every R and C beside the uniform-budget design. `make tone
 CORNER=ss_cold` runs the transistor tone record (about 2.5 CPU hours, and
 `make tone-fine` the same at reltol = 1e-4), `make crossings` the block benches
-at the crossings (about 5 minutes on four cores) and `make mismatch` the 30
+at the crossings and the model at 45 and 55 % clock duty (about 45 minutes on four cores) and `make mismatch` the 30
 mismatch samples (about 35 minutes on six cores beside other runs). `make
 decimator` runs the decimator's testbench, reset test and flow into
-`build/decimator/` (about 3 minutes on two cores). `.ci/run` builds everything
+`build/decimator/` (about 3 minutes on two cores). `make model-validation`
+runs the tone records at tt and ss_cold and the model beside them, and `make
+plots` draws the datasheet's curves from the last `signoff run` of the
+modulator. `.ci/run` builds everything
 from a clean clone, runs the tests and `signoff run` on each configuration,
 and prints `signoff/pending`.
