@@ -78,20 +78,23 @@ ff_cold    ff       1.89 V  -40 C        low
 The table below gives each row of the specification and the project's own
 rows, with the least, typical (tt) and greatest figure over the five corners of
 section 3. Every figure comes from ``signoff run signoff/modulator.toml`` at
-commit a7ef437, read from its ``spec/table.md`` and ``spec/values.csv``. In
-that run integrator_first is its extracted layout (capacitance only) in every
-bench that instantiates it, and the other blocks are their schematics. Source
-"model" is the behavioural model of section 7 with parameters measured on
-those netlists at the same corner. The transistor rows are ngspice transients
-from a supply ramp.
+commit a7ef437, read from its ``spec/table.md`` and ``spec/values.csv``,
+except those of ``modulator_model``. These come from ``signoff sim
+signoff/modulator.toml modulator_model`` at all five corners at commit
+52c0760, made after the model's resistor noise was corrected
+(``doc/failures/model.rst``, section 3). In both runs integrator_first is its
+extracted layout (capacitance only) in every bench that instantiates it, and
+the other blocks are their schematics. Source "model" is the behavioural model
+of section 7 with parameters measured on those netlists at the same corner.
+The transistor rows are ngspice transients from a supply ramp.
 
 ======================================================  ===========  ========  ========  ========  =====  =======================================
 Row                                                     Limit        Least     Typical   Greatest  Unit   Source (bench, netlist)
 ======================================================  ===========  ========  ========  ========  =====  =======================================
-SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of 3 seeds   >= 70        78.1      80.4      80.4      dB     modulator_model, model
-SNDR, stretch                                           >= 74        78.1      80.4      80.4      dB     modulator_model, model
-SFDR, same record                                       >= 78        86.1      86.9      91.2      dB     modulator_model, model
-Swing margin below half OTA gain, both integrators      >= 0         58.0      70.1      72.1      %      modulator_model, model
+SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of 3 seeds   >= 70        76.4      79.4      79.4      dB     modulator_model, model
+SNDR, stretch                                           >= 74        76.4      79.4      79.4      dB     modulator_model, model
+SFDR, worst of the same records                         >= 78        83.6      87.9      88.8      dB     modulator_model, model
+Swing margin below half OTA gain, both integrators      >= 0         57.8      70.1      72.2      %      modulator_model, model
 Model against transistor mean at +-0.4 V                <= 0.01      0         0         0                model_agreement, tt only
 Mean at +0.4 V, last 256 of 320 periods                 0.73..0.77   0.750     0.750     0.750            modulator_dc, transistors
 Mean at +0.4 V, 6 mismatch samples                      0.73..0.77   0.746     .         0.754            modulator_dc, tt only
@@ -116,8 +119,8 @@ Decimator routing violations                            <= 0         .         0
 
 A dot marks a figure with one value. The OTA margins are the lower of the
 readings at rest and with the outputs offset to their -6 dBFS peak, and
-stability_second reads with the comparator in reset and evaluating. The SNDR is taken on the
-bitstream, because the sinc3 response droops towards 20 kHz.
+stability_second reads with the comparator in reset and evaluating. The SNDR
+is taken on the bitstream, because the sinc3 response droops towards 20 kHz.
 
 OTA1's differential loop gain in its integrator at tt, from the Tian probe of
 stability_first in the same run, is shown below. It rises through 0 dB near
@@ -144,7 +147,7 @@ Contributor                                   Typical           Worst corner    
 First integrator (Rin, Rd1, OTA1), 125 C      29.1 uVrms        30.4 uVrms (ss)        noise_first, extracted
 Second stage, referred to the input, 125 C    1.3 uVrms         .                      ``make sizing``
 Quantisation, noise-free model record         21.1 uVrms        27.4 uVrms (ss_hot)    modulator_model, sqnr_db
-All, worst of three seeded model records      27.2 uVrms        35.0 uVrms (ss_hot)    modulator_model, sndr_db
+All, worst of three seeded model records      30.4 uVrms        42.8 uVrms (ss_hot)    modulator_model, sndr_db
 ============================================  ================  =====================  ==============================
 
 The input-referred noise density of integrator_first at tt and 27 C, from the
@@ -156,8 +159,8 @@ the thermal floor is the resistors'.
 
 The model's records take each resistor's noise at the corner's own
 temperature, so at tt (27 C) they hold less thermal noise than the 125 C row
-above. The model's SNDR of 78.1 dB at ss_hot is the specification's SNDR,
-8.1 dB above its limit of 70 dB and 4.1 dB above the stretch goal.
+above. The model's SNDR of 76.4 dB at ss_hot is the specification's SNDR,
+6.4 dB above its limit of 70 dB and 2.4 dB above the stretch goal.
 
 5.2 Power
 ~~~~~~~~~
@@ -254,8 +257,9 @@ DAC levels                  settled DAC outputs into integrator_first and Rd2   
 Transition charge           forced decisions into integrator_first (V10 bench)    ``telemetry/transition.py``
 ==========================  ====================================================  =========================
 
-The parameters that the model measured in the run of section 4 are listed
-below, one column a corner, as ``modulator_model`` prints them. Rin carries
+The parameters that the model measured in the runs of section 4, equal in
+both, are listed below, one column a corner, as ``modulator_model`` prints
+them. Rin carries
 the bench source's 1 kΩ. Noise densities are referred to the OTA's input (e).
 
 ===================================  ========  ========  ========  ========  ========
@@ -308,17 +312,17 @@ Each corner runs three records of 65,536 periods with noise from seeds 1, 2
 and 3 and one without noise, each after 1,024 periods of settling, with a
 -6 dBFS tone on bin 64 (5.000 kHz). The SNDR and SFDR rows take the worst
 seeded record. The peaks are the largest of all four records. The run is that
-of section 4.
+of section 4 at commit 52c0760.
 
 ========  =========  =========  =========  =======  =======  ==========
 Corner    SNDR (dB)  SFDR (dB)  SQNR (dB)  Peak 1   Peak 2   Swing
                                            (V)      (V)      margin (%)
 ========  =========  =========  =========  =======  =======  ==========
-tt        80.35      86.91      82.53      0.445    0.355    70.1
-ss_cold   79.73      88.77      81.42      0.389    0.310    72.1
-ss_hot    78.13      86.09      80.27      0.373    0.294    71.6
-ff_hot    79.69      86.52      82.22      0.588    0.492    60.4
-ff_cold   79.32      91.15      80.93      0.649    0.565    58.0
+tt        79.37      87.90      82.53      0.445    0.357    70.1
+ss_cold   78.46      88.77      81.42      0.387    0.310    72.2
+ss_hot    76.40      83.59      80.27      0.372    0.293    71.7
+ff_hot    78.96      87.08      82.22      0.590    0.492    60.3
+ff_cold   78.45      85.66      80.93      0.653    0.565    57.8
 ========  =========  =========  =========  =======  =======  ==========
 
 The spectrum of the tt record with seed 1 is shown below (4-term
@@ -326,8 +330,8 @@ Blackman-Harris window, 0 dBFS for a full-scale sine of the bitstream).
 
 .. image:: model_spectrum_tt.png
 
-In every record HD3 lies between -85 and -97 dBc and HD2 at or below
--92 dBc, each summed over the window's main lobe. No DAC edge fell past its
+In every record HD3 lies between -84 and -97 dBc and HD2 at or below
+-89 dBc, each summed over the window's main lobe. No DAC edge fell past its
 period in any record.
 
 ``model_agreement`` runs the transistor modulator at +0.4 V and -0.4 V for
@@ -412,22 +416,22 @@ and ``signoff/pending`` holds no row. The limits of what was run are listed
 below.
 
 - The transistor runs of the whole modulator (``modulator_dc``,
-  ``model_agreement`` and the tone runs) use the project's reltol of 1e-3. At
-  that tolerance the comparator's latch decision follows the time step, and
-  its two switching thresholds lie about ±4.5 mV apart with 0.5 ns steps,
-  against less than 1 uV at 1e-4, where the comparator bench runs. The tone
-  run at 1e-4 (``make tone-fine``) has not finished within the time given to
-  it.
+  ``model_agreement`` and the tone runs) use the project's reltol of 1e-3.
+  When the comparator's threshold search was run at that tolerance while it
+  was built, the latch decision followed the time step, and the thresholds
+  after a 0 and after a 1 lay about 9 mV apart with 0.5 ns steps, against less
+  than 1 uV at 1e-4, where the comparator's characterisation now runs. The
+  tone run at 1e-4 (``make tone-fine``) has not finished within the time given
+  to it.
 - Magic extracts integrator_first with its capacitance only, so the wiring's
   resistance is not in any extracted figure.
 - The comparator's offset in the model is that of one fixed mismatch sample
   (sample 1), and the model's OTAs are nominal. The mean at +0.4 V over
   mismatch is a transistor row of its own.
 - The model treats a decision on an input below 1 uV, the smallest level of
-  the comparator's delay curve, as taken on time. The latch resolved 1 uV
-  within 1.8 ns at tt, ss_cold and ff_hot, against 96 ns to the falling edge
-  (``python3 -m telemetry.comparator`` run at those corners at commit
-  564bd9e).
+  the comparator's delay curve, as taken on time. Down to 1 uV the
+  clock-to-DAC delay stays within 1 ps of its value at 100 mV at every corner
+  (section 7.2).
 - Thermal noise in ngspice's transient is absent, so noise figures are .noise
   estimates of the first integrator and the model's seeded noise.
 @@CPU@@

@@ -39,7 +39,7 @@ NOISE_PER_DECADE = 10
 BAND_PER_DECADE = 50
 
 TRANSFER_SPAN = 1.8               # V of differential drive either side
-TRANSFER_STEP = 0.01
+TRANSFER_STEP = 0.03              # each point needs gmin stepping in the kit's hsa mode
 HELD_SPAN = 1.0
 HELD_STEP = 0.005
 LEAST_SWING = 0.3                 # V of e either side in the held sweep

@@ -52,9 +52,10 @@ same figures.
 5. Comparator hysteresis at the project's reltol
 ------------------------------------------------
 
-At reltol 1e-3 the StrongARM's decision follows the time step. With 0.5 ns
-steps its thresholds after a 0 and after a 1 lie about 9 mV apart, and with
-2 ns steps a 50 mV input no longer flips the latch. At 1e-4 the hysteresis is
+When the comparator's threshold search was first run at reltol 1e-3, the
+StrongARM's decision followed the time step. With 0.5 ns steps its thresholds
+after a 0 and after a 1 lay about 9 mV apart, and with 2 ns steps a 50 mV
+input no longer flipped the latch. At 1e-4 the hysteresis is
 below 0.3 uV. The comparator's characterisation runs at 1e-4. The modulator's
 own transients (``modulator_dc``, the tone runs) stay at the project's 1e-3,
 which the datasheet lists as a limitation.
