@@ -341,9 +341,9 @@ and 0.250 over the same 256 decisions at tt, so the difference is 0 against
 the limit of 0.01.
 
 At the ends of the clock's duty range the model holds every row at ff_cold,
-ff_hot and ss_cold with low RC (``make crossings``, commit e67b63e,
+ff_hot and ss_cold with low RC (``make crossings``, commit 99b700b,
 ``doc/crossings_model.rst``). The worst case is 55 % duty at ss_cold with low
-RC, with 77.1 dB SNDR, 83.1 dB SFDR and a swing margin of 37.9 %.
+RC, with 75.6 dB SNDR, 81.9 dB SFDR and a swing margin of 36.9 %.
 
 @@VALIDATION@@
 
