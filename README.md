@@ -61,9 +61,9 @@ schematic.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of three seeded records | at least 70 dB (stretch 74) | @@SNDR@@ | @@SNDR_AT@@ | model |
-| SFDR, the same records | at least 78 dB | @@SFDR@@ | @@SFDR_AT@@ | model |
-| Swing margin of both integrators below half OTA gain | at least 0 % | @@SWING@@ | @@SWING_AT@@ | model |
+| SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of three seeded records | at least 70 dB (stretch 74) | 76.4 dB | ss_hot | model |
+| SFDR, the same records | at least 78 dB | 83.6 dB | ss_hot | model |
+| Swing margin of both integrators below half OTA gain | at least 0 % | 57.8 % | ff_cold | model |
 | Model against transistor mean at +0.4 V and -0.4 V | at most 0.01 | 0 | tt | model, transistors |
 | Bitstream mean at +0.4 V, last 256 of 320 periods | 0.73 to 0.77 | 0.750 | every corner | transistors |
 | The same over 6 mismatch samples | 0.73 to 0.77 | 0.746 to 0.754 | tt | transistors |
@@ -82,7 +82,7 @@ schematic.
 | Decimator detailed-routing violations | at most 0 | 0 | | routed, stock flow |
 
 Every row is met, and `signoff/pending` is empty. The sign-off of the
-modulator ends @@VERDICT@@, and that of integrator_first SIGNOFF PASS. The five
+modulator ends SIGNOFF PASS, and that of integrator_first SIGNOFF PASS. The five
 planted faults are caught: a slipped Miller unit size in OTA2 (phase margin
 31° at tt), Rz drawn ten times too long in integrator_second (the model's
 SNDR falls below 70 dB), a decimator rounding offset one bit high (144 of 270
