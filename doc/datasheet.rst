@@ -345,7 +345,34 @@ ff_hot and ss_cold with low RC (``make crossings``, commit 99b700b,
 ``doc/crossings_model.rst``). The worst case is 55 % duty at ss_cold with low
 RC, with 75.6 dB SNDR, 81.9 dB SFDR and a swing margin of 36.9 %.
 
-@@VALIDATION@@
+7.4 Validation against transistor tone runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-validation`` runs the whole transistor modulator with a -6 dBFS
+tone on bin 9 of 8,192 periods after 256 of settling (noise-free, as every
+ngspice transient is), and the model over the same periods with its noise off.
+The table below is copied from ``doc/model_validation.rst`` (transistor runs at
+commit d5f6271, model runs at commit 01f09cd, the same circuit).
+
+=======  ==========  ======  ======  =======  =======
+Corner   Source      SNDR    SFDR    HD2      HD3
+                     (dB)    (dB)    (dBc)    (dBc)
+=======  ==========  ======  ======  =======  =======
+tt       transistor  81.5    84.5    -88.0    -83.2
+tt       model       83.6    87.0    -96.9    -83.9
+ss_cold  transistor  83.6    88.7    -87.1    -86.4
+ss_cold  model       80.9    85.7    -88.0    -82.2
+=======  ==========  ======  ======  =======  =======
+
+The third harmonic agrees within 0.7 dB at tt, and at ss_cold the model's is
+4.2 dB higher. The second harmonic agrees within 1 dB at ss_cold, but at tt
+the transistors' is 8.9 dB higher than the model's, so some even-order error
+at tt is not in the model. It has not been traced. One candidate is the
+comparator's dependence on the time step at the transistor runs' reltol of
+1e-3 (section 10). The model is the more pessimistic of the two at ss_cold and
+the less at tt, by 2 to 3 dB in SNDR and SFDR. Single records of this length
+also differ by up to 3 dB in SNDR from one input level to the next (design
+review, V5), so the table compares one record of each.
 
 8. Sinc3 decimator
 ------------------
@@ -423,6 +450,8 @@ below.
   than 1 uV at 1e-4, where the comparator's characterisation now runs. The
   tone run at 1e-4 (``make tone-fine``) has not finished within the time given
   to it.
+- At tt the transistor tone run's second harmonic is 8.9 dB above the
+  model's (section 7.4), so one even-order error is not yet in the model.
 - Magic extracts integrator_first with its capacitance only, so the wiring's
   resistance is not in any extracted figure.
 - The comparator's offset in the model is that of one fixed mismatch sample

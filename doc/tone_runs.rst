@@ -36,6 +36,8 @@ A      a6afe59  tt       schematic    78.3    80.1    -79.8   -85.6   62
 A      a6afe59  ss_cold  schematic    73.3    75.3    -75.2   -78.9   62
 B      7b97a82  tt       extracted    81.5    84.5    -88.0   -83.2   140
 B      7b97a82  ss_cold  extracted    83.6    88.7    -87.1   -86.4   150
+B      d5f6271  tt       extracted    81.5    84.5    -88.0   -83.2   123
+B      d5f6271  ss_cold  extracted    83.6    88.7    -87.1   -86.4   127
 =====  =======  =======  ===========  ======  ======  ======  ======  ==========
 
 State A is the first circuit: a single-ended master-slave flip-flop, OTA1's
@@ -46,6 +48,9 @@ in-band spur, one bin, against the tone. HD2 and HD3 sum the nine bins of each
 harmonic's window lobe, so they hold some noise as well. The largest spur was
 HD2 in both runs of state A (bin 18), HD3 at tt in state B (bin 27) and a
 non-harmonic bin (31) at ss_cold in state B.
+The runs at d5f6271 were made for the model's validation
+(``doc/model_validation.rst``) and repeat those at 7b97a82 to the last digit
+printed.
 
 3. Reading
 ----------
