@@ -40,7 +40,7 @@ linear. Resistor and OTA input noise are held for one period at a time.
 import math
 import os
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from numba import njit
