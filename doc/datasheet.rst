@@ -438,9 +438,9 @@ columns. The nets that the stability bench breaks are labelled.
 10. Open items and limitations
 ------------------------------
 
-Every binding row of the specification is met at every corner (section 4),
-and ``signoff/pending`` holds no row. The limits of what was run are listed
-below.
+Every binding row of the specification is met at every corner (section 4).
+``signoff/pending`` holds one item of the project's own, the model bench's
+CPU time (the last item below). The limits of what was run are listed below.
 
 - The transistor runs of the whole modulator (``modulator_dc``,
   ``model_agreement`` and the tone runs) use the project's reltol of 1e-3.
@@ -463,4 +463,9 @@ below.
   (section 7.2).
 - Thermal noise in ngspice's transient is absent, so noise figures are .noise
   estimates of the first integrator and the model's seeded noise.
-@@CPU@@
+- ``modulator_model`` took 153 CPU-s at tt when run alone with the code of
+  commit 01f09cd, against a budget of 120: about 35 s for both OTAs, 50 s for
+  the comparator's three transients, 45 s for the transition charge and 20 s
+  for the four records. The budget is not met. Each of the DC transfer's
+  points needs gmin stepping in the kit's hsa compatibility mode, which took
+  65 s of the OTA characterisation before its step was widened to 30 mV.
