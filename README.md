@@ -141,13 +141,16 @@ met), 30 mismatch samples of the mean and of both OTAs' input offsets
 the clock's duty range (`doc/crossings_model.rst`) and the model beside the
 tone runs (`doc/model_validation.rst`, `make model-validation`).
 
-The whole of `.ci/run` on a clean clone with an empty HOME at commit 4c5c2dc
-took 19 minutes 43 seconds of wall time on 8 cores, while three tone runs used
-three of them, and 96 CPU minutes of user time (`/usr/bin/time`). On 2 cores
-that is 48 minutes of wall time at the least, against a budget of 120. Its figures equal those of the run at
-108a8b5 above. The integrator_first sign-off takes under half a CPU minute,
-and one 320-period transistor run of `modulator_dc` about 5 CPU minutes with
-the extracted integrator.
+The whole of `.ci/run` on a clean clone with an empty HOME at commit 8e80b56
+took 24 minutes 5 seconds of wall time on 8 cores, beside one single-thread
+model run, and 7,410 CPU seconds of user time and 58 of system time
+(`/usr/bin/time`). On 2 cores that is 62 minutes of wall time at the least,
+against a budget of 120. Both sign-offs ended SIGNOFF PASS with the worst
+figures of the table above. The modulator's specification stage took 14
+minutes and its planted faults 9. The integrator_first sign-off takes under
+half a CPU minute, one 320-period transistor run of `modulator_dc` about 5 CPU
+minutes with the extracted integrator, and `modulator_model` about 2.5 CPU
+minutes a corner.
 
 The sizing below is printed by `make sizing`. The first stage takes nearly the
 whole noise budget because the second stage's resistors and capacitors sit at
