@@ -41,7 +41,7 @@ schematics.
                     └─ Rd1 ──[DAC: TG to VREFP/VREFN]── Rd2 ─┘◄────────┘
 
 The modulator's pins are listed below. Every figure of section 4 was made with
-the bench sources named here.
+the bench sources named here, the decimator's figures excepted.
 
 =============  =========  =====================================================
 Pin            Type       Function and bench source
@@ -159,20 +159,19 @@ the thermal floor is the resistors'.
 
 The model's records take each resistor's noise at the corner's own
 temperature, so at tt (27 C) they hold less thermal noise than the 125 C row
-above. The model's SNDR of 76.4 dB at ss_hot is the specification's SNDR,
-6.4 dB above its limit of 70 dB and 2.4 dB above the stretch goal.
+above. The worst model SNDR, 76.4 dB at ss_hot, is 6.4 dB above the
+specification's limit of 70 dB and 2.4 dB above its stretch goal.
 
 5.2 Power
 ~~~~~~~~~
 
-The power row counts the supply, both references, VCM and the bias input over
-the last 256 of 320 periods at +0.4 V (``modulator_dc``, tt). The design
-currents are 150 µA for integrator_first, 120 µA for integrator_second, 40 µA
-for the comparator and DAC drivers and 30 µA for the bias block.
-
-The modulator draws 414 uW at tt (``modulator_dc``, commit a7ef437),
-against a limit of 1700 uW. The run reads the total at the pins, so the
-blocks' shares are the design currents above and were not measured apart.
+The modulator draws 414 uW at tt against a limit of 1700 uW
+(``modulator_dc``, commit a7ef437). The figure counts the supply, both
+references, VCM and the bias input over the last 256 of 320 periods at
++0.4 V, read at the pins, so the blocks' shares were not measured apart. Their
+design currents are 150 µA for integrator_first, 120 µA for
+integrator_second, 40 µA for the comparator and DAC drivers and 30 µA for the
+bias block.
 
 6. Capacitance sizing
 ---------------------
@@ -259,8 +258,8 @@ Transition charge           forced decisions into integrator_first (V10 bench)  
 
 The parameters that the model measured in the runs of section 4, equal in
 both, are listed below, one column a corner, as ``modulator_model`` prints
-them. Rin carries
-the bench source's 1 kΩ. Noise densities are referred to the OTA's input (e).
+them. Rin carries the bench source's 1 kΩ. Noise densities are referred to the
+OTA's input (e).
 
 ===================================  ========  ========  ========  ========  ========
 Parameter                            tt        ss_cold   ss_hot    ff_hot    ff_cold
