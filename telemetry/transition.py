@@ -8,7 +8,7 @@ decisions. Each period's output step of integrator_first is fitted to the old
 decision, the new decision, whether they differ, and a constant (see Fit for
 two more terms). The transition term is printed as a time of full-scale DAC
 current, positive when every transition adds the charge that a decision of 1
-delivers.
+delivers. Other benches take the same fit from measure().
 
 python3 -m telemetry.transition bound derives the project's limit on that time
 from the ideal loop.
