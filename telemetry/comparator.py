@@ -8,8 +8,9 @@ of 1, are found by successive approximation in one transient, once in the
 bench's mismatch sample and once with mismatch off. A second transient, with
 mismatch off, steps the input down a log grid of amplitudes with every
 decision changing, and times the SR latch and the first DAC's output from each
-rising clock edge. The same run gives the settled DAC levels and the switch
-resistance, with integrator_first and the Rd2 resistors as the DAC loads.
+rising clock edge. The same run gives the settled DAC levels, with
+integrator_first and the Rd2 resistors as the DAC loads. The switch resistance
+comes from a DC solution of feedback_dac alone, at each decision.
 
 Both transients run at reltol=1e-4. Between time steps of 0.5 and 10 ns, or
 reltol between 1e-4 and 1e-6, the offset of a mismatch sample still moves by
@@ -17,6 +18,7 @@ about 20 uV, while the nominal thresholds stay within 0.1 uV of zero.
 """
 
 import os
+import re
 import subprocess
 import sys
 import warnings
@@ -309,12 +311,37 @@ def switch_resistance(drops, currents):
 
 # DAC outputs and the reference each takes for a decision of 1
 OUTPUTS = (("d1n", "refp"), ("d1p", "refn"), ("d2n", "refp"), ("d2p", "refn"))
-SWEEP_COLUMNS = ("clk", "q", "qb", "sq", "sqb", "d1p", "d1n", "d2p", "d2n", "refp", "refn",
-                 "i_d1n", "i_d1p", "i_d2n", "i_d2p")
+PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed(log):
+    """Values that ngspice printed as name = value."""
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_switches(log):
+    """Largest switch resistance from the drops and currents printed at both decisions."""
+    values = printed(log)
+    drops, currents = [], []
+    for decision in (1, 0):
+        for net, _ in OUTPUTS:
+            for name, column in ((f"drop_{net}_{decision}", drops), (f"current_{net}_{decision}", currents)):
+                if name not in values:
+                    raise MeasureError(f"{name} missing from the switch log")
+                column.append(values[name])
+    return switch_resistance(drops, currents)
+
+
+SWEEP_COLUMNS = ("clk", "q", "qb", "sq", "sqb", "d1p", "d1n", "d2p", "d2n")
 
 
 def read_sweep(path, vdd, schedule):
-    """Delay curves, DAC levels and switch resistance from the sweep run."""
+    """Delay curves and DAC levels from the sweep run."""
     time, table = read_table(path, len(SWEEP_COLUMNS))
     waves = dict(zip(SWEEP_COLUMNS, table.T))
     waves["dac1"] = waves["d1p"] - waves["d1n"]
@@ -338,15 +365,9 @@ def read_sweep(path, vdd, schedule):
     if not np.array_equal(held, expected):
         raise MeasureError(f"{path}: the closing periods left decisions {held.tolist()}, not {expected.tolist()}")
     levels = {}
-    drops, currents = [], []
     for instant, decision in zip(instants, held):
         levels[("dac1", decision)] = float(np.interp(instant, time, waves["dac1"]))
         levels[("dac2", decision)] = float(np.interp(instant, time, waves["dac2"]))
-        for net, reference in OUTPUTS:
-            if not decision:
-                reference = "refn" if reference == "refp" else "refp"
-            drops.append(np.interp(instant, time, waves[reference] - waves[net]))
-            currents.append(np.interp(instant, time, waves["i_" + net]))
 
     # one rise and one fall for each amplitude
     rise = {}
@@ -373,8 +394,7 @@ def read_sweep(path, vdd, schedule):
         dac1_one_v=levels[("dac1", 1)],
         dac1_zero_v=levels[("dac1", 0)],
         dac2_one_v=levels[("dac2", 1)],
-        dac2_zero_v=levels[("dac2", 0)],
-        switch_ohm=switch_resistance(drops, currents))
+        dac2_zero_v=levels[("dac2", 0)])
 
 
 # ------------------------------------------------------------------------------
@@ -466,7 +486,7 @@ wrdata {data} v(diff) v(q) v(qb)
 .end
 """
 
-SWEEP_DECK = """* comparator delay against input amplitude, DAC levels and switches
+SWEEP_DECK = """* comparator delay against input amplitude, and DAC levels
 .include {header}
 .include {cells}
 .param MC_MM_SWITCH=0
@@ -475,15 +495,9 @@ SWEEP_DECK = """* comparator delay against input amplitude, DAC levels and switc
 .option reltol=1e-4
 
 xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
-xdac   q qb refp refn d1n_sw d1p_sw d2n_sw d2p_sw vdd 0   feedback_dac
+xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
 xbias  ib ib1 ib2 0                                  bias
 xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
-
-* DAC output currents
-vsd1p  d1p_sw d1p 0
-vsd1n  d1n_sw d1n 0
-vsd2p  d2p_sw d2p 0
-vsd2n  d2n_sw d2n 0
 
 * wire loads of the top level
 cw1p   out1p 0 15f
@@ -524,8 +538,45 @@ wrdata {data} {vectors}
 .end
 """
 
-SWEEP_VECTORS = ("v(clk) v(q) v(qb) v(xcmp.sq) v(xcmp.sqb) v(d1p) v(d1n) v(d2p) v(d2n) v(refp) v(refn) "
-                 "i(vsd1n) i(vsd1p) i(vsd2n) i(vsd2p)")
+SWEEP_VECTORS = "v(clk) v(q) v(qb) v(xcmp.sq) v(xcmp.sqb) v(d1p) v(d1n) v(d2p) v(d2n)"
+
+
+SWITCH_DECK = """* feedback DAC switches at DC, at each decision
+.include {header}
+.include {cells}
+.param MC_MM_SWITCH=0
+.param decision=1
+
+* The drops are below a millivolt. The transients cannot give the currents,
+* because the trapezoidal rule leaves the current into a capacitive node
+* ringing by about a microampere.
+.option reltol=1e-6 vntol=1e-9
+
+xdac    q qb refp refn d1n_sw d1p_sw d2n_sw d2p_sw vdd 0   feedback_dac
+vq      q  0 {{decision * vdd}}
+vqb     qb 0 {{(1 - decision) * vdd}}
+vsupply vdd 0 {{vdd}}
+vrefp   refp_src 0 1.3
+rrefp   refp_src refp 100
+vrefn   refn_src 0 0.5
+rrefn   refn_src refn 100
+
+* every output through an ammeter into Rd2 and a 0.9 V virtual ground
+vcm2    cm2 0 0.9
+{loads}
+
+.control
+set num_threads=1
+op
+{print_one}
+alterparam decision=0
+reset
+op
+{print_zero}
+.endc
+
+.end
+"""
 
 
 def common(header, cells, text):
@@ -556,12 +607,31 @@ def sweep_deck(header, cells, text, data, schedule):
         stop=f"{edge_times(len(schedule.inputs) + 1)[-1]:.6e}", **common(header, cells, text))
 
 
+def switch_deck(header, cells, text):
+    model, length = transition.second_dac_load(text)
+    loads = []
+    for net, _ in OUTPUTS:
+        loads += [f"vs{net}   {net}_sw {net} 0", f"xr{net}   {net} cm2 0 {model} l={length:g} mult=1 m=1"]
+    prints = {}
+    for decision in (1, 0):
+        lines = []
+        for net, reference in OUTPUTS:
+            if not decision:
+                reference = "refn" if reference == "refp" else "refp"
+            lines += [f"let drop_{net}_{decision} = v({reference}) - v({net})",
+                      f"let current_{net}_{decision} = i(vs{net})",
+                      f"print drop_{net}_{decision} current_{net}_{decision}"]
+        prints[decision] = "\n".join(lines)
+    return SWITCH_DECK.format(header=header, cells=cells, loads="\n".join(loads),
+                              print_one=prints[1], print_zero=prints[0])
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 def simulate(folder, name, text):
-    """Run one deck in folder and return the path of its data."""
+    """Run one deck in folder and return its log."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -571,7 +641,7 @@ def simulate(folder, name, text):
         handle.write(log)
     if done.returncode != 0 or "error" in log.lower():
         raise SimulationError(f"ngspice failed on {path}")
-    return os.path.join(folder, name + ".txt")
+    return log
 
 
 def characterise(folder, header, cells, vdd, seed):
@@ -582,18 +652,22 @@ def characterise(folder, header, cells, vdd, seed):
     thresholds = {}
     for name, mismatch in (("search", 1), ("search_nominal", 0)):
         data = os.path.join(folder, name + ".txt")
-        path = simulate(folder, name, search_deck(header, cells, text, data, seed, mismatch))
-        thresholds[name] = read_search(path, vdd)
+        simulate(folder, name, search_deck(header, cells, text, data, seed, mismatch))
+        thresholds[name] = read_search(data, vdd)
     offset, hysteresis = offset_and_hysteresis(*thresholds["search"])
     nominal, _ = offset_and_hysteresis(*thresholds["search_nominal"])
 
     schedule = sweep_schedule(*thresholds["search_nominal"])
     data = os.path.join(folder, "sweep.txt")
-    figures = read_sweep(simulate(folder, "sweep", sweep_deck(header, cells, text, data, schedule)), vdd, schedule)
+    simulate(folder, "sweep", sweep_deck(header, cells, text, data, schedule))
+    figures = read_sweep(data, vdd, schedule)
     for value in figures.values():
         if isinstance(value, np.ndarray):
             value.flags.writeable = False
-    return Comparator(offset_v=offset, offset_nominal_v=nominal, hysteresis_v=hysteresis, **figures)
+
+    switch = read_switches(simulate(folder, "switches", switch_deck(header, cells, text)))
+    return Comparator(offset_v=offset, offset_nominal_v=nominal, hysteresis_v=hysteresis,
+                      switch_ohm=switch, **figures)
 
 
 def save_curves(result, path):

@@ -250,10 +250,6 @@ def sweep_file(path, late=None):
     waves.steps("qb", VDD, [(time, VDD - level) for time, level in q])
     for net in SWITCH:
         waves.steps(net, start[net], outputs[net])
-        high = [(time, CURRENT[net[:2]] * (1 if level > 0.9 else -1)) for time, level in outputs[net]]
-        waves.steps("i_" + net, -CURRENT[net[:2]] if net.endswith("n") else CURRENT[net[:2]], high)
-    waves.add("refp", [(0.0, REFP), (1.0, REFP)])
-    waves.add("refn", [(0.0, REFN), (1.0, REFN)])
     waves.write(path, comparator.SWEEP_COLUMNS, edges[-1])
 
 
@@ -285,7 +281,6 @@ def test_sweep_dac_levels(sweep):
     assert sweep["dac1_one_v"] < -0.79
     assert sweep["dac2_one_v"] == pytest.approx((REFN + SWITCH["d2p"] * CURRENT["d2"]) - (REFP - SWITCH["d2n"] * CURRENT["d2"]), abs=1e-9)
     assert sweep["dac2_zero_v"] > 0.79
-    assert sweep["switch_ohm"] == pytest.approx(1250.0, rel=1e-6)
 
 
 def test_late_decision_sets_the_resolving_amplitude(tmp_path):
@@ -344,6 +339,43 @@ def test_switch_resistance_takes_the_largest(order):
 def test_unreadable_switch_fails(drops, currents):
     with pytest.raises(comparator.MeasureError):
         comparator.switch_resistance(drops, currents)
+
+
+def switch_log(resistances, skip=None):
+    """ngspice's printout of the switch deck, with 0.6 uA through every switch."""
+    lines = ["Circuit: * feedback DAC switches at DC, at each decision", ""]
+    for decision in (1, 0):
+        for net, reference in comparator.OUTPUTS:
+            sign = 1 if (reference == "refp") == bool(decision) else -1
+            current = sign * 0.6e-6
+            for name, value in ((f"drop_{net}_{decision}", resistances[net, decision] * current),
+                                (f"current_{net}_{decision}", current)):
+                if name != skip:
+                    lines.append(f"{name} = {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_switch_log_gives_the_largest_resistance():
+    resistances = {(net, decision): 700.0 + 10 * index for index, (net, decision) in
+                   enumerate((net, decision) for decision in (1, 0) for net, _ in comparator.OUTPUTS)}
+    resistances["d2p", 0] = 1180.0
+    assert comparator.read_switches(switch_log(resistances)) == pytest.approx(1180.0, rel=1e-5)
+    resistances["d2p", 0] = 900.0
+    resistances["d1n", 1] = 1250.0
+    assert comparator.read_switches(switch_log(resistances)) == pytest.approx(1250.0, rel=1e-5)
+
+
+def test_switch_log_missing_a_value_fails():
+    resistances = {(net, decision): 1000.0 for decision in (1, 0) for net, _ in comparator.OUTPUTS}
+    with pytest.raises(comparator.MeasureError, match="current_d1p_0"):
+        comparator.read_switches(switch_log(resistances, skip="current_d1p_0"))
+
+
+def test_switch_deck_takes_each_reference_at_each_decision():
+    text = comparator.switch_deck("corner.spice", "cells.spice", CELLS)
+    assert "let drop_d1n_1 = v(refp) - v(d1n)" in text and "let drop_d1n_0 = v(refn) - v(d1n)" in text
+    assert "let drop_d2p_1 = v(refn) - v(d2p)" in text and "let drop_d2p_0 = v(refp) - v(d2p)" in text
+    assert text.index("alterparam decision=0") < text.index("let drop_d1n_0")
 
 
 # ------------------------------------------------------------------------------
@@ -522,7 +554,7 @@ def test_seed_sets_the_mismatch_sample(tmp_path):
     found = []
     for index, seed in enumerate((1, 1, 2)):
         data = str(tmp_path / f"search{index}.txt")
-        path = comparator.simulate(str(tmp_path), f"search{index}", comparator.search_deck(header, cells, text, data, seed, 1))
-        found.append(comparator.read_search(path, VDD))
+        comparator.simulate(str(tmp_path), f"search{index}", comparator.search_deck(header, cells, text, data, seed, 1))
+        found.append(comparator.read_search(data, VDD))
     assert found[0] == found[1]
     assert abs(found[2][0] - found[0][0]) > 1e-6
