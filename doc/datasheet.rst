@@ -437,9 +437,9 @@ columns. The nets that the stability bench breaks are labelled.
 10. Open items and limitations
 ------------------------------
 
-Every binding row of the specification is met at every corner (section 4).
-``signoff/pending`` holds one item of the project's own, the model bench's
-CPU time (the last item below). The limits of what was run are listed below.
+Every binding row of the specification is met at every corner (section 4),
+and ``signoff/pending`` is empty. The limits of what was run, and one budget
+that no check holds, are listed below.
 
 - The transistor runs of the whole modulator (``modulator_dc``,
   ``model_agreement`` and the tone runs) use the project's reltol of 1e-3.
@@ -468,3 +468,4 @@ CPU time (the last item below). The limits of what was run are listed below.
   for the four records. The budget is not met. Each of the DC transfer's
   points needs gmin stepping in the kit's hsa compatibility mode, which took
   65 s of the OTA characterisation before its step was widened to 30 mV.
+  Without that mode a point needs it about once in forty.

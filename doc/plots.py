@@ -30,6 +30,17 @@ def need(path):
     return path
 
 
+def finish(figure, axes, label, title, output):
+    """Band edge, labels and grid of a curve against frequency, then the file."""
+    axes.axvline(model.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel(label)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
 # ------------------------------------------------------------------------------
 # Model spectrum
 # ------------------------------------------------------------------------------
@@ -43,15 +54,9 @@ def model_spectrum(run, output):
     frequency = np.fft.rfftfreq(points, 1 / model.CLOCK_HZ)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.6)
-    axes.axvline(model.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlim(100, model.CLOCK_HZ / 2)
     axes.set_ylim(-160, 0)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Power (dBFS)")
-    axes.set_title("Model bitstream, -6 dBFS at 5 kHz, tt, seed 1, 65,536 periods")
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    finish(figure, axes, "Power (dBFS)", "Model bitstream, -6 dBFS at 5 kHz, tt, seed 1, 65,536 periods", output)
 
 
 # ------------------------------------------------------------------------------
@@ -92,13 +97,8 @@ def noise_density(run, output):
     band = (frequency >= 10) & (frequency <= 1e6)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(frequency[band], 1e9 * total[band])
-    axes.axvline(model.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input noise (nV/sqrt(Hz))")
-    axes.set_title("integrator_first input-referred noise, extracted, tt, 27 C (.noise)")
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    finish(figure, axes, "Input noise (nV/sqrt(Hz))",
+           "integrator_first input-referred noise, extracted, tt, 27 C (.noise)", output)
 
 
 def main(argv):

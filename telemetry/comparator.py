@@ -401,15 +401,7 @@ def read_sweep(path, vdd, schedule):
 # Decks
 # ------------------------------------------------------------------------------
 
-SUPPLIES = """
-* supply and references ramp together
-vsupply vsup 0 pwl(0 0 {ramp} {{vdd}})
-rsupply vsup vdd 1
-vrefp   refp_src 0 pwl(0 0 {ramp} 1.3)
-rrefp   refp_src refp 100
-vrefn   refn_src 0 pwl(0 0 {ramp} 0.5)
-rrefn   refn_src refn 100
-vcm2    cm2_src 0 pwl(0 0 {ramp} 0.9)
+SUPPLIES = "\n" + transition.REFERENCES + """vcm2    cm2_src 0 pwl(0 0 {ramp} 0.9)
 rcm2    cm2_src cm2 100
 
 * comparator input through 1 kohm per side
@@ -419,10 +411,7 @@ bcmpn   cmpn_src 0 v = v(cmin) - v(diff) / 2
 rcmpp   cmpp_src cmpp 1k
 rcmpn   cmpn_src cmpn 1k
 
-* clock, 1 ns edges through 100 ohm
-vclock  clk_src 0 pulse(0 {{vdd}} {first_edge} 1n 1n {half_period} {period})
-rclock  clk_src clk 100
-"""
+""" + transition.CLOCK
 
 SEARCH_DECK = """* comparator thresholds after a decision of 0 and of 1
 * ngspice keeps the first seed it reads, so this one goes ahead of the header's.

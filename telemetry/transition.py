@@ -188,6 +188,21 @@ cdout  dout  0 50f
 """
 
 
+# bench sources, formatted with the timing of the deck that takes them
+REFERENCES = """* supply and references ramp together
+vsupply vsup 0 pwl(0 0 {ramp} {{vdd}})
+rsupply vsup vdd 1
+vrefp   refp_src 0 pwl(0 0 {ramp} 1.3)
+rrefp   refp_src refp 100
+vrefn   refn_src 0 pwl(0 0 {ramp} 0.5)
+rrefn   refn_src refn 100
+"""
+CLOCK = """* clock, 1 ns edges through 100 ohm
+vclock clk_src 0 pulse(0 {{vdd}} {first_edge} 1n 1n {half_period} {period})
+rclock clk_src clk 100
+"""
+
+
 DECK = """* transition: comparator, feedback_dac and integrator_first, forced decisions
 .include {header}
 .include {cells}
@@ -208,14 +223,7 @@ xrd2n  d2n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
 vcm2   cm2_src 0 pwl(0 0 {ramp} 0.9)
 rcm2   cm2_src cm2 100
 
-* supply and references ramp together
-vsupply vsup 0 pwl(0 0 {ramp} {{vdd}})
-rsupply vsup vdd 1
-vrefp   refp_src 0 pwl(0 0 {ramp} 1.3)
-rrefp   refp_src refp 100
-vrefn   refn_src 0 pwl(0 0 {ramp} 0.5)
-rrefn   refn_src refn 100
-vcm     cm_src 0 pwl(0 0 {ramp} 0.9)
+{references}vcm     cm_src 0 pwl(0 0 {ramp} 0.9)
 rcm     cm_src cm 100
 ibias   0 ib pwl(0 0 {ramp} 10u)
 rbias   ib 0 10meg
@@ -230,10 +238,7 @@ rcmpp  cmpp_src cmpp 1k
 vcmpn  cmpn_src 0 pwl({drive_n})
 rcmpn  cmpn_src cmpn 1k
 
-* clock, 1 ns edges through 100 ohm
-vclock clk_src 0 pulse(0 {{vdd}} {first_edge} 1n 1n {half_period} {period})
-rclock clk_src clk 100
-
+{clock}
 .tran 0.05n {stop} 0 {max_step}
 
 .control
@@ -251,13 +256,14 @@ wrdata {data} v(out1p) v(out1n) v(q) v(qb)
 def deck(header, cells, text, folder, held, reltol=1e-5, max_step=0.2e-9):
     model, length = second_dac_load(text)
     stop = sample_times(len(held))[-1] + 4 * SAMPLE_LEAD
+    timing = dict(ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
+                  half_period=f"{PERIOD / 2 - 1e-9:.6e}")
     return DECK.format(
-        header=header, cells=cells, rd2_model=model, rd2_length=f"{length:g}",
-        ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
-        half_period=f"{PERIOD / 2 - 1e-9:.6e}", stop=f"{stop:.6e}",
+        header=header, cells=cells, rd2_model=model, rd2_length=f"{length:g}", stop=f"{stop:.6e}",
         drive_p=input_source(held, 1), drive_n=input_source(held, -1),
         data=os.path.join(folder, "transition.txt"), reltol=f"{reltol:g}", max_step=f"{max_step:.3g}",
-        wire_loads=OUTPUT_LOADS + SWITCH_LOADS)
+        wire_loads=OUTPUT_LOADS + SWITCH_LOADS, references=REFERENCES.format(**timing),
+        clock=CLOCK.format(**timing), **timing)
 
 
 def read_samples(path, held, vdd):

@@ -59,3 +59,15 @@ input no longer flipped the latch. At 1e-4 the hysteresis is
 below 0.3 uV. The comparator's characterisation runs at 1e-4. The modulator's
 own transients (``modulator_dc``, the tone runs) stay at the project's 1e-3,
 which the datasheet lists as a limitation.
+
+6. DC transfer slow in the kit's compatibility mode
+--------------------------------------------------
+
+Under signoff ngspice runs in the kit's hsa compatibility mode, where every
+point of the OTA's DC transfer sweep starts gmin stepping (364 times in 361
+points, against 9 without the mode), and the sweep at 10 mV steps took 60 CPU
+seconds of the 64 of the whole OTA1 deck. Tighter or looser tolerances and
+finer steps did not change that, and with gmin stepping switched off it falls
+back to source stepping. The step is now 30 mV, which gives the same DC gain
+and half-gain level within 0.05 % at tt and takes 22 s. The cause inside the
+solver is not traced.

@@ -81,8 +81,9 @@ schematic.
 | Decimator slack at ss_100C_1v60 / ff_n40C_1v95, 5 % derate | at least 0 ns | 1.08 / 0.16 ns | | routed, stock flow |
 | Decimator detailed-routing violations | at most 0 | 0 | | routed, stock flow |
 
-Every row is met. `signoff/pending` holds one item of the project's own: the
-model bench takes about 2.5 CPU minutes a corner against a budget of 2. The sign-off of the
+Every row is met, and `signoff/pending` is empty. The model bench takes about
+2.5 CPU minutes a corner against a budget of 2, which no check holds, so it is
+listed in the datasheet's open items. The sign-off of the
 modulator ends SIGNOFF PASS, and that of integrator_first SIGNOFF PASS. The five
 planted faults are caught: a slipped Miller unit size in OTA2 (phase margin
 31° at tt), Rz drawn ten times too long in integrator_second (the model's
