@@ -111,12 +111,10 @@ mismatch: netlist
 
 DECIMATOR_RUN := build/decimator
 
-# the flow resumes from stale stages, so its folder is emptied first
 decimator:
 	@mkdir -p $(DECIMATOR_RUN)
 	SIGNOFF_DIR=$(DECIMATOR_RUN)/bench $(PYTHON) -m telemetry.decimator bench
 	SIGNOFF_DIR=$(DECIMATOR_RUN)/reset $(PYTHON) -m telemetry.decimator reset
-	rm -rf $(DECIMATOR_RUN)/flow
 	@echo "decimator_flow: the stock flow on sky130hd and both corners' timing, about 3 minutes on 2 cores"
 	SIGNOFF_DIR=$(DECIMATOR_RUN)/flow $(PYTHON) -m telemetry.decimator flow
 

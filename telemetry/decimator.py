@@ -218,7 +218,9 @@ def flow(folder, root=ROOT):
     if not pdk or not Path(pdk).is_dir():
         raise BenchError("PDK_ROOT does not point at the PDK")
 
+    # the flow resumes from whatever stages it finds, so it starts empty
     work = Path(folder, "flow").resolve()
+    shutil.rmtree(work, ignore_errors=True)
     command = ["make", "-f", str(Path(home, "Makefile")), f"DESIGN_CONFIG={Path(root, FLOW_CONFIG).resolve()}",
                f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
     run_tool(command, folder, "flow.log")

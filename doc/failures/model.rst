@@ -69,5 +69,5 @@ points, against 9 without the mode), and the sweep at 10 mV steps took 60 CPU
 seconds of the 64 of the whole OTA1 deck. Tighter or looser tolerances and
 finer steps did not change that, and with gmin stepping switched off it falls
 back to source stepping. The step is now 30 mV, which gives the same DC gain
-and half-gain level within 0.05 % at tt and takes 22 s. The cause inside the
+and half-gain level within 0.05 % at tt and takes about 21 s. The cause inside the
 solver is not traced.
