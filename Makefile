@@ -35,13 +35,18 @@ build/netlist/next_stage.spice: build/netlist/integrator_second.spice telemetry/
 # Layout
 # ------------------------------------------------------------------------------
 
-# the script deletes its old views first, so a failed run leaves no GDS
-layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_first.tcl </dev/null
-	@test -s build/layout/integrator_first.gds || { echo "Magic wrote no integrator_first.gds"; exit 1; }
+# every script in layout/ but the shared procedures draws one leaf
+LAYOUTS := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+# each script deletes its own old views first, so a failed run leaves no GDS
+layout: $(LAYOUTS:%=layout-%)
+
+layout-%: layout/%.tcl layout/common.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no $*.gds"; exit 1; }
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/integrator_first.gds doc/layout_integrator_first.png
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/integrator_first/integrator_first.gds doc/layout_integrator_first.png
 
 # datasheet curves from the last signoff run of the modulator
 plots:
