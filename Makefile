@@ -45,8 +45,11 @@ layout-%: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no $*.gds"; exit 1; }
 
+# one picture a drawn leaf
 layout-png: layout
-	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/integrator_first/integrator_first.gds doc/layout_integrator_first.png
+	for cell in $(LAYOUTS); do \
+	    $(KLAYOUT_PYTHON) doc/layout_png.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 # datasheet curves from the last signoff run of the modulator
 plots:
