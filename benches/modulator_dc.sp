@@ -17,7 +17,7 @@
 
 .include $ROOT/spice/modulator.spice
 
-xdut inp inn refp refn cm ib clk dout vdd 0 modulator
+xdut inp inn refp refn cm ib clk en dout vdd 0 modulator
 
 * supply and references ramp together
 vsupply vsup 0 pwl(0 0 {ramp} {vdd})
@@ -43,20 +43,27 @@ rinn    inn_src inn 1k
 vclock  clk_src 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2 - 1n} {period})
 rclock  clk_src clk 100
 
+* enable rises with the supply
+venable en_src 0 pwl(0 0 {ramp} {vdd})
+renable en_src en 100
+
 cdout   dout 0 50f
 
-* 400 ns + 320 periods; .tran takes no expression here
-.tran 0.5n 62.9u
+* 400 ns + 320 periods; .tran takes no expression here. The 5 ns print step
+* also caps the internal step; against 0.5 ns it keeps the stream, the
+* integrator peaks, the mean and the power (make deck-step).
+.tran 5n 62.9u
 
 .control
 set num_threads=1
 save v(dout) v(vdd) v(refp) v(refn) v(cm) v(ib) i(vsupply) i(vrefp) i(vrefn) i(vcm)
+save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 run
 
 * one sample a period, just before each rising edge
 let ones = 0
 let count = 0
-let cycle = 64
+let cycle = 1
 while cycle < 320
   let when = first_edge + cycle*period - 1n
   let level = -10
@@ -65,17 +72,47 @@ while cycle < 320
     echo "error: no DOUT sample at cycle $&cycle"
     quit 1
   end
+  let bit = 0
   if level > supply/2
-    let ones = ones + 1
+    let bit = 1
   end
-  let count = count + 1
+  echo "bit $&cycle $&bit"
+  if cycle >= 64
+    let ones = ones + bit
+    let count = count + 1
+  end
   let cycle = cycle + 1
 end
 let mean = ones/count
 print mean
 
-* power over the same window, drawn at the pins
+* integrator peaks over the same window
 let window_start = first_edge + 64*period
+let out1_high = -10
+let out1_low = 10
+let out2_high = -10
+let out2_low = 10
+let out1 = v(xdut.out1p) - v(xdut.out1n)
+let out2 = v(xdut.out2p) - v(xdut.out2n)
+meas tran out1_high max out1 from=$&window_start to=$&tstop
+meas tran out1_low min out1 from=$&window_start to=$&tstop
+meas tran out2_high max out2 from=$&window_start to=$&tstop
+meas tran out2_low min out2 from=$&window_start to=$&tstop
+if out1_high < -9 | out1_low > 9 | out2_high < -9 | out2_low > 9
+  echo "error: no integrator peak"
+  quit 1
+end
+let peak1_v = out1_high
+if -out1_low > peak1_v
+  let peak1_v = -out1_low
+end
+let peak2_v = out2_high
+if -out2_low > peak2_v
+  let peak2_v = -out2_low
+end
+print peak1_v peak2_v
+
+* power over the same window, drawn at the pins
 let p_vdd  = -v(vdd)*i(vsupply)
 let p_refp = -v(refp)*i(vrefp)
 let p_refn = -v(refn)*i(vrefn)

@@ -20,7 +20,7 @@
 
 .include $ROOT/spice/modulator.spice
 
-xdut inp inn refp refn cm ib clk dout vdd 0 modulator
+xdut inp inn refp refn cm ib clk en dout vdd 0 modulator
 
 * supply and references ramp together
 vsupply vsup 0 pwl(0 0 {ramp} {vdd})
@@ -45,6 +45,10 @@ rinn    inn_src inn 1k
 * clock, 1 ns edges through 100 ohm
 vclock  clk_src 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2 - 1n} {period})
 rclock  clk_src clk 100
+
+* enable rises with the supply
+venable en_src 0 pwl(0 0 {ramp} {vdd})
+renable en_src en 100
 
 cdout   dout 0 50f
 

@@ -11,6 +11,7 @@ T {--------------------------------------------------------------------------
 C {iopin.sym} -400 100 0 0 {name=p1 lab=INP}
 C {iopin.sym} -400 120 0 0 {name=p2 lab=INN}
 C {iopin.sym} -400 140 0 0 {name=p3 lab=CLK}
+C {iopin.sym} -400 150 0 0 {name=p9 lab=EN}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=Q}
 C {iopin.sym} -400 180 0 0 {name=p5 lab=QB}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=DOUT}
@@ -28,15 +29,15 @@ C {lab_pin.sym} 120 70 0 1 {name=lMC2s lab=VDD}
 C {lab_pin.sym} 80 100 0 0 {name=lMC2g lab=CLK}
 C {lab_pin.sym} 120 130 0 1 {name=lMC2d lab=CKB}
 C {lab_pin.sym} 120 100 0 1 {name=lMC2b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MC1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MC1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=lMC1d lab=CKB}
 C {lab_pin.sym} 80 300 0 0 {name=lMC1g lab=CLK}
-C {lab_pin.sym} 120 330 0 1 {name=lMC1s lab=VSS}
+C {lab_pin.sym} 120 330 0 1 {name=lMC1s lab=CKN}
 C {lab_pin.sym} 120 300 0 1 {name=lMC1b lab=VSS}
-T {light load on CLK pin} 40 350 0 0 0.2 0.2 {}
+T {light load on CLK pin, stacked on MC1E} 40 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MC4 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -573,7 +574,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6120 270 0 1 {name=lMO5d lab=DX}
 C {lab_pin.sym} 6080 300 0 0 {name=lMO5g lab=SAB}
-C {lab_pin.sym} 6120 330 0 1 {name=lMO5s lab=VSS}
+C {lab_pin.sym} 6120 330 0 1 {name=lMO5s lab=DXN}
 C {lab_pin.sym} 6120 300 0 1 {name=lMO5b lab=VSS}
 T {light load on SAB} 6040 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 100 0 0 {name=MO8 L=0.15 W=2 nf=1 mult=1
@@ -607,7 +608,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6120 770 0 1 {name=lMO9d lab=DXB}
 C {lab_pin.sym} 6080 800 0 0 {name=lMO9g lab=SA}
-C {lab_pin.sym} 6120 830 0 1 {name=lMO9s lab=VSS}
+C {lab_pin.sym} 6120 830 0 1 {name=lMO9s lab=DXBN}
 C {lab_pin.sym} 6120 800 0 1 {name=lMO9b lab=VSS}
 T {dummy, loads SA as MO5, MO6 load SAB} 6040 850 0 0 0.2 0.2 {}
 
@@ -650,3 +651,61 @@ C {capa.sym} 1700 1000 0 0 {name=CW9 m=1 value=10f}
 C {lab_pin.sym} 1700 970 0 0 {name=lCW9p lab=DOUT}
 C {lab_pin.sym} 1700 1030 0 0 {name=lCW9m lab=VSS}
 T {wire} 1720 1040 0 0 0.2 0.2 {}
+
+T {----------------------------
+ Power-down gating
+----------------------------} 40 -800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MC2E L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -530 0 1 {name=lMC2Es lab=VDD}
+C {lab_pin.sym} 80 -500 0 0 {name=lMC2Eg lab=EN}
+C {lab_pin.sym} 120 -470 0 1 {name=lMC2Ed lab=CKB}
+C {lab_pin.sym} 120 -500 0 1 {name=lMC2Eb lab=VDD}
+T {holds CKB high, so CK low, while EN is low} 40 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=MC1E L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -530 0 1 {name=lMC1Ed lab=CKN}
+C {lab_pin.sym} 280 -500 0 0 {name=lMC1Eg lab=EN}
+C {lab_pin.sym} 320 -470 0 1 {name=lMC1Es lab=VSS}
+C {lab_pin.sym} 320 -500 0 1 {name=lMC1Eb lab=VSS}
+T {EN stack, as MC1} 240 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 -500 0 0 {name=MO6E L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6120 -530 0 1 {name=lMO6Es lab=VDD}
+C {lab_pin.sym} 6080 -500 0 0 {name=lMO6Eg lab=EN}
+C {lab_pin.sym} 6120 -470 0 1 {name=lMO6Ed lab=DX}
+C {lab_pin.sym} 6120 -500 0 1 {name=lMO6Eb lab=VDD}
+T {DX high, DOUT low, while EN is low} 6040 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 -500 0 0 {name=MO5E L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 -530 0 1 {name=lMO5Ed lab=DXN}
+C {lab_pin.sym} 6280 -500 0 0 {name=lMO5Eg lab=EN}
+C {lab_pin.sym} 6320 -470 0 1 {name=lMO5Es lab=VSS}
+C {lab_pin.sym} 6320 -500 0 1 {name=lMO5Eb lab=VSS}
+T {EN stack, as MO5} 6240 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -500 0 0 {name=MO10E L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6520 -530 0 1 {name=lMO10Es lab=VDD}
+C {lab_pin.sym} 6480 -500 0 0 {name=lMO10Eg lab=EN}
+C {lab_pin.sym} 6520 -470 0 1 {name=lMO10Ed lab=DXB}
+C {lab_pin.sym} 6520 -500 0 1 {name=lMO10Eb lab=VDD}
+T {matches MO6E} 6440 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6700 -500 0 0 {name=MO9E L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6720 -530 0 1 {name=lMO9Ed lab=DXBN}
+C {lab_pin.sym} 6680 -500 0 0 {name=lMO9Eg lab=EN}
+C {lab_pin.sym} 6720 -470 0 1 {name=lMO9Es lab=VSS}
+C {lab_pin.sym} 6720 -500 0 1 {name=lMO9Eb lab=VSS}
+T {matches MO5E} 6640 -450 0 0 0.2 0.2 {}

@@ -4,14 +4,14 @@
 * The DAC's YP outputs go to the N side of each integrator, so a decision of 1
 * subtracts full scale from both integrators.
 
-.subckt modulator VINP VINN VREFP VREFN VCM IBIAS CLK DOUT VDD VSS
+.subckt modulator VINP VINN VREFP VREFN VCM IBIAS CLK EN DOUT VDD VSS
 
 * blocks
-xbias  IBIAS IB1 IB2 VSS                                   bias
+xbias  IBIAS IB1 IB2 EN VDD VSS                            bias
 xint1  VINP VINN D1P D1N OUT1P OUT1N VCM IB1 VDD VSS       integrator_first
 xint2  OUT1P OUT1N D2P D2N OUT2P OUT2N VCM IB2 VDD VSS     integrator_second
-xcmp   OUT2P OUT2N CLK Q QB DOUT VDD VSS                   comparator
-xdac   Q QB VREFP VREFN D1N D1P D2N D2P VDD VSS            feedback_dac
+xcmp   OUT2P OUT2N CLK EN Q QB DOUT VDD VSS                comparator
+xdac   Q QB EN VREFP VREFN D1N D1P D2N D2P VDD VSS         feedback_dac
 
 * wire loads between blocks
 cw1p   OUT1P VSS 15f

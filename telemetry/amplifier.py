@@ -274,7 +274,7 @@ def first_load(text):
 
 
 SECOND_LOAD = """* comparator in reset, and the wires to it
-xload outp outn 0 q qb dout vdd 0 comparator
+xload outp outn 0 vdd q qb dout vdd 0 comparator
 cdout dout 0 50f
 cwirep outp 0 10f
 cwiren outn 0 10f"""
@@ -308,7 +308,7 @@ vcm     cm_src 0 0.9
 rcm     cm_src cm 100 noisy=0
 ibias   0 ib 10u
 rbias   ib 0 10meg noisy=0
-xbias   ib ib1 ib2 0 bias
+xbias   ib ib1 ib2 vdd vdd 0 bias
 
 xdut inp inn dacp dacn outp outn cm {bias} vdd 0 {probe_nodes} {cell}
 

@@ -427,8 +427,8 @@ SEARCH_DECK = """* comparator thresholds after a decision of 0 and of 1
 
 * The comparator comes first, so that its mismatch sample does not depend on
 * what else the deck holds.
-xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
-xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
+xcmp   cmpp cmpn clk vdd q qb dout vdd 0             comparator
+xdac   q qb vdd refp refn d1n d1p d2n d2p vdd 0      feedback_dac
 
 * wire loads of the top level
 {switch_loads}
@@ -476,9 +476,9 @@ SWEEP_DECK = """* comparator delay against input amplitude, and DAC levels
 * the latch decision needs the tighter tolerance, as in the threshold search
 .option reltol=1e-4
 
-xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
-xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
-xbias  ib ib1 ib2 0                                  bias
+xcmp   cmpp cmpn clk vdd q qb dout vdd 0             comparator
+xdac   q qb vdd refp refn d1n d1p d2n d2p vdd 0      feedback_dac
+xbias  ib ib1 ib2 vdd vdd 0                          bias
 xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
 
 {wire_loads}
@@ -524,7 +524,7 @@ SWITCH_DECK = """* feedback DAC switches at DC, at each decision
 * ringing by about a microampere.
 .option reltol=1e-6 vntol=1e-9
 
-xdac    q qb refp refn d1n_sw d1p_sw d2n_sw d2p_sw vdd 0   feedback_dac
+xdac    q qb vdd refp refn d1n_sw d1p_sw d2n_sw d2p_sw vdd 0   feedback_dac
 vq      q  0 {{decision * vdd}}
 vqb     qb 0 {{(1 - decision) * vdd}}
 vsupply vdd 0 {{vdd}}

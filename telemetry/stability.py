@@ -60,7 +60,7 @@ cnextn outn 0 60f
 
 SECOND_LOAD = """
 * comparator input pair
-xload outp outn {clock} q qb dout vdd 0 comparator
+xload outp outn {clock} vdd q qb dout vdd 0 comparator
 cdout dout 0 50f
 {latch}
 """

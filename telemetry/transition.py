@@ -211,10 +211,10 @@ DECK = """* transition: comparator, feedback_dac and integrator_first, forced de
 * as the term measured here. At 1e-5 and 1e-6 the term agrees within 0.1 ps.
 .option reltol={reltol}
 
-xbias  ib ib1 ib2 0                                  bias
+xbias  ib ib1 ib2 vdd vdd 0                          bias
 xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
-xcmp   cmpp cmpn clk q qb dout vdd 0                 comparator
-xdac   q qb refp refn d1n d1p d2n d2p vdd 0          feedback_dac
+xcmp   cmpp cmpn clk vdd q qb dout vdd 0             comparator
+xdac   q qb vdd refp refn d1n d1p d2n d2p vdd 0      feedback_dac
 
 {wire_loads}
 * second DAC into Rd2 and a bench VCM

@@ -90,8 +90,8 @@ def fake_cells():
         f"cinp XP VSS {NEXT_INPUT_CAPACITANCE:g}", f"cinn XN VSS {NEXT_INPUT_CAPACITANCE:g}",
         ota("MIDP", "MIDN"), ".ends"])
     others = "\n".join([
-        ".subckt bias IBIAS IB1 IB2 VSS", "rref IBIAS VSS 10k noisy=0", ".ends",
-        ".subckt comparator INP INN CLK Q QB DOUT VDD VSS",
+        ".subckt bias IBIAS IB1 IB2 EN VDD VSS", "rref IBIAS VSS 10k noisy=0", ".ends",
+        ".subckt comparator INP INN CLK EN Q QB DOUT VDD VSS",
         "cinp INP VSS 20f", "cinn INN VSS 20f",
         "rq Q VSS 1meg noisy=0", "rqb QB VSS 1meg noisy=0", "rdout DOUT VSS 1meg noisy=0", ".ends"])
     return "\n".join(["* ideal integrators", first, second, others, ""])

@@ -458,7 +458,7 @@ r1 a b {1000 * l}
 # constants 0.3 ns and 0.5 ns, DAC switches of 1.2 kohm. The holding nodes
 # carry 1e15 ohm because a smaller leak droops Q enough to upset the switch drop.
 STAND_IN_CELLS = """* stand-in cells
-.subckt comparator INP INN CLK Q QB DOUT VDD VSS
+.subckt comparator INP INN CLK EN Q QB DOUT VDD VSS
 .param offset = {MC_MM_SWITCH * (2m + SPREAD * agauss(0, 1, 1))}
 bsq 0 sq i = 3.333333m * (v(clk) > v(vdd) / 2) * ((v(inp) - v(inn) - offset + 0.3m * (2 * v(q) / v(vdd) - 1) > 0) * v(vdd) - v(sq))
 csq sq 0 1p
@@ -471,7 +471,7 @@ bqb qb 0 v = v(vdd) - v(q)
 bdout dout 0 v = v(q)
 .ends
 
-.subckt feedback_dac Q QB VREFP VREFN YP1 YN1 YP2 YN2 VDD VSS
+.subckt feedback_dac Q QB EN VREFP VREFN YP1 YN1 YP2 YN2 VDD VSS
 byp yp 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(q) / v(vdd)
 byn yn 0 v = v(vrefp) - (v(vrefp) - v(vrefn)) * v(q) / v(vdd)
 r1 yp YP1 1.2k
@@ -495,7 +495,7 @@ XR4 XP D2P VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
 XR5 XN D2N VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
 .ends
 
-.subckt bias IBIAS IB1 IB2 VSS
+.subckt bias IBIAS IB1 IB2 EN VDD VSS
 rb IBIAS VSS 10k
 r1 IB1 VSS 10k
 r2 IB2 VSS 10k

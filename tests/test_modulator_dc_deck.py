@@ -16,7 +16,6 @@ PERIOD = 195.3125e-9
 FIRST_EDGE = 400e-9
 VDD = 1.8
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def pattern(cycles=320):
@@ -40,8 +39,13 @@ def stand_in(bits):
         level = new
     pwl = " ".join(points)
     return "\n".join([
-        ".subckt modulator VINP VINN VREFP VREFN VCM IBIAS CLK DOUT VDD VSS",
+        ".subckt modulator VINP VINN VREFP VREFN VCM IBIAS CLK EN DOUT VDD VSS",
         "rload VDD VSS 3.6k",
+        "ren   EN VSS 1meg",
+        "vout1p OUT1P VSS 1.2",
+        "vout1n OUT1N VSS 0.7",
+        "vout2p OUT2P VSS 0.6",
+        "vout2n OUT2N VSS 0.9",
         "rref  VREFP VREFN 80k",
         "rbias IBIAS VSS 65k",
         f"vbits DOUT VSS pwl({pwl})",
@@ -53,13 +57,14 @@ def run_deck(tmp_path, bits, stop=None):
     text = DECK.read_text()
     text = text.replace(".include $ROOT/spice/modulator.spice", stand_in(bits))
     if stop:
-        text = re.sub(r"^\.tran 0\.5n \S+", f".tran 0.5n {stop}", text, flags=re.M)
+        text = re.sub(r"^\.tran (\S+) \S+", rf".tran \1 {stop}", text, flags=re.M)
     text = text.replace(".end\n", f".param vdd={VDD}\n.param vin=0.4\n.end\n")
     text = text.replace("\n.param vin=0.4\n", f"\n.param vdd={VDD}\n.param vin=0.4\n", 1)
     deck = tmp_path / "deck.sp"
     deck.write_text(text)
+    assert shutil.which("ngspice"), "ngspice is not installed"
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    figures = dict(re.findall(r"^(mean|power_uw)\s*=\s*(\S+)", done.stdout, flags=re.M))
+    figures = dict(re.findall(r"^(mean|power_uw|peak1_v|peak2_v)\s*=\s*(\S+)", done.stdout, flags=re.M))
     return done, {key: float(value) for key, value in figures.items()}
 
 
@@ -86,3 +91,14 @@ def test_truncated_run_fails(tmp_path):
     done, figures = run_deck(tmp_path, pattern(), stop="30u")
     assert "mean" not in figures
     assert "no DOUT sample" in done.stdout
+
+
+def test_stream_and_peaks(tmp_path):
+    bits = pattern()
+    done, figures = run_deck(tmp_path, bits)
+    stream = [int(bit) for _, bit in re.findall(r"^bit (\d+) (\d)", done.stdout, flags=re.M)]
+    assert stream == bits[1:320]
+
+    # one output positive, the other negative, so a sign slip shows
+    assert figures["peak1_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["peak2_v"] == pytest.approx(0.3, abs=1e-6)

@@ -61,10 +61,10 @@ def second_fixture(item):
 
 def test_comparator_clock_and_latch_in_the_decks():
     reset, _, evaluating = stability.STAGES["second"].readings
-    assert "xload outp outn 0 q qb dout vdd 0 comparator" in second_fixture(reset)
+    assert "xload outp outn 0 vdd q qb dout vdd 0 comparator" in second_fixture(reset)
     assert ".nodeset" not in second_fixture(reset)
     text = second_fixture(evaluating)
-    assert "xload outp outn vdd q qb dout vdd 0 comparator" in text
+    assert "xload outp outn vdd vdd q qb dout vdd 0 comparator" in text
     assert ".nodeset v(xload.op)={vdd} v(xload.om)=0" in text
     assert "rtipp xload.op vdd 1meg" in text and "rtipm xload.om 0 1meg" in text
     deck = stability.deck(stability.STAGES["second"], "h.spice", "c.spice", text, [("v(xdut.tail)", "0")],
