@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-png plots test sizing sweep tone tone-fine model-validation crossings mismatch run-tt decimator signoff clean
+.PHONY: all netlist layout layout-png plots test sizing sweep tone tone-fine model-validation crossings mismatch deck-step run-tt decimator signoff clean
 
 all: netlist layout
 
@@ -107,6 +107,19 @@ crossings: netlist
 	@echo "the model at 45 and 55 % clock duty at $(DUTY_CORNERS): about 15 minutes on 3 cores"
 	-$(DUTY_RUN)
 	$(PYTHON) -m telemetry.record "Model at the ends of the clock's duty range" build/crossings_model doc/crossings_model.rst "make crossings"
+
+# modulator_dc at its own print step beside the same deck at 0.5 ns
+STEP_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+STEP_BENCHES := modulator_dc modulator_dc_fine
+
+deck-step: all
+	@mkdir -p build/step
+	sed 's/^\.tran 5n /.tran 0.5n /' benches/modulator_dc.sp > build/step/modulator_dc_fine.sp
+	@grep -q '^\.tran 0\.5n ' build/step/modulator_dc_fine.sp || { echo "no .tran line to refine"; exit 1; }
+	@echo "both decks at five corners and six mismatch samples: about 2 CPU hours"
+	-signoff sim benches/long.toml $(STEP_BENCHES) --corner $(STEP_CORNERS) --samples 0 -j 3 --out build/step/corners
+	-signoff sim benches/long.toml $(STEP_BENCHES) --corner tt --samples 6 -j 3 --out build/step/mismatch
+	$(PYTHON) -m telemetry.step build/step/corners build/step/mismatch doc/deck_step.rst "make deck-step"
 
 mismatch: netlist
 	@echo "30 mismatch samples of modulator_dc and both stability benches at tt: about 40 minutes on 6 cores"

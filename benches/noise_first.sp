@@ -39,8 +39,8 @@ rservo  servo_in servo 1e9 noisy=0
 cservo  servo 0 1
 
 * next stage: R21 into its virtual ground, silenced in the control block
-xloadp  outp vground 0 sky130_fd_pr__res_high_po_0p35 l={r21_length}
-xloadn  outn vground 0 sky130_fd_pr__res_high_po_0p35 l={r21_length}
+xloadp  outp vground 0 r21_line
+xloadn  outn vground 0 r21_line
 vground vground 0 0.9
 cloadp  outp 0 50f
 cloadn  outn 0 50f
@@ -48,11 +48,16 @@ cloadn  outn 0 50f
 .control
 set num_threads=1
 
-* the kit resistor takes no noisy parameter, so its two elements are altered
-alter @r.xloadp.x0.rhead[noisy]=0
-alter @r.xloadp.x0.rbody[noisy]=0
-alter @r.xloadn.x0.rhead[noisy]=0
-alter @r.xloadn.x0.rbody[noisy]=0
+* the kit resistor takes no noisy parameter, so both elements of every unit
+* of the next stage's R21 are altered
+let unit = 0
+while unit < r21_units
+  alter @r.xloadp.xr{$&unit}.x0.rhead[noisy]=0
+  alter @r.xloadp.xr{$&unit}.x0.rbody[noisy]=0
+  alter @r.xloadn.xr{$&unit}.x0.rhead[noisy]=0
+  alter @r.xloadn.xr{$&unit}.x0.rbody[noisy]=0
+  let unit = unit + 1
+end
 
 * operating point
 op

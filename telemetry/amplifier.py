@@ -123,42 +123,6 @@ PROBES = {
 BREAKS = ("PRB_BRKP", "PRB_BRKN")
 
 
-def is_resistor(device):
-    kind = device.name[0].lower()
-    return kind == "r" or (kind == "x" and "res" in device.model.lower())
-
-
-def resistor_line(circuit, start, end):
-    """Resistors in series from net start to net end, in order.
-
-    Extracted lines are chains of units, so each inner net must join exactly
-    two resistors. Capacitors on the way are left alone.
-    """
-    resistors = [device for device in circuit.devices if is_resistor(device)]
-    line = []
-
-    def on(node, net):
-        return netlist.on_net(node, net) if net is start else node.lower() == net.lower()
-
-    net = start
-    for _ in range(len(resistors) + 1):
-        found = [device for device in resistors
-                 if device not in line and any(on(node, net) for node in device.nodes[:2])]
-        if len(found) != 1:
-            raise netlist.NetlistError(f"{len(found)} resistors continue the line from {start} to {end} "
-                                       f"at {net} in {circuit.name}, expected 1")
-        device = found[0]
-        line.append(device)
-        first, second = device.nodes[:2]
-        following = second if on(first, net) else first
-        if netlist.on_net(following, end):
-            return line
-        if any(netlist.on_net(following, port) for port in circuit.ports):
-            raise netlist.NetlistError(f"the line from {start} in {circuit.name} reaches the port {following}")
-        net = following
-    raise netlist.NetlistError(f"no resistor line from {start} to {end} in {circuit.name}")
-
-
 def summing_node(device, net):
     nodes = [node for node in device.nodes if netlist.on_net(node, net)]
     if not nodes:
@@ -188,7 +152,7 @@ def probed_netlist(text, stage):
     for side, summing in enumerate(SUMMING):
         for port, probe, lines in ((inputs[side], PROBES["input"][side], input_lines),
                                    (dacs[side], PROBES["dac"][side], dac_lines)):
-            line = resistor_line(circuit, port, summing)
+            line = netlist.resistor_line(circuit, port, summing)
             lines.append(line)
             move(line[-1], summing_node(line[-1], summing), probe)
 
@@ -209,7 +173,7 @@ def probed_netlist(text, stage):
     # nothing resistive may reach the summing node past the probes
     for summing in SUMMING:
         for device in circuit.devices:
-            if device.touches([summing]) and is_resistor(device) and device.name not in changes:
+            if device.touches([summing]) and netlist.is_resistor(device) and device.name not in changes:
                 raise netlist.NetlistError(f"{device.name} reaches {summing} in {stage.cell} outside the probed lines")
 
     for net in stage.stage_outputs:
@@ -254,7 +218,7 @@ def first_load(text):
     lines = ["* next stage: R21 into its virtual ground at VCM", "vground vground 0 0.9"]
     quiet = []
     for side, (port, summing, output) in enumerate(zip(circuit.ports[0:2], SUMMING, ("outp", "outn"))):
-        line = resistor_line(circuit, port, summing)
+        line = netlist.resistor_line(circuit, port, summing)
         for number, device in enumerate(line):
             name = f"{device.name[0]}load{SIDES[side].lower()}{number}"
             nodes = []

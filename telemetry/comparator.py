@@ -418,7 +418,7 @@ SEARCH_DECK = """* comparator thresholds after a decision of 0 and of 1
 .option seed={seed}
 .include {header}
 .include {cells}
-.param MC_MM_SWITCH={mismatch}
+{rd2_line}.param MC_MM_SWITCH={mismatch}
 
 * At the header's reltol=1e-3 the latch decision follows the time step. With
 * 0.5 ns steps the thresholds after a 0 and after a 1 lie 9 mV apart, and with
@@ -433,10 +433,10 @@ xdac   q qb vdd refp refn d1n d1p d2n d2p vdd 0      feedback_dac
 * wire loads of the top level
 {switch_loads}
 * both DACs into Rd2 and a bench VCM
-xrd1p  d1p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
-xrd1n  d1n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
-xrd2p  d2p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
-xrd2n  d2n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
+xrd1p  d1p cm2 0 rd2_line
+xrd1n  d1n cm2 0 rd2_line
+xrd2p  d2p cm2 0 rd2_line
+xrd2n  d2n cm2 0 rd2_line
 {supplies}
 * schedule of every four periods: preset to 0, trial, preset to 1, trial
 vpreset0 preset0 0 pulse(0 1 {preset0} 1n 1n {hold} {block})
@@ -471,7 +471,7 @@ wrdata {data} v(diff) v(q) v(qb)
 SWEEP_DECK = """* comparator delay against input amplitude, and DAC levels
 .include {header}
 .include {cells}
-.param MC_MM_SWITCH=0
+{rd2_line}.param MC_MM_SWITCH=0
 
 * the latch decision needs the tighter tolerance, as in the threshold search
 .option reltol=1e-4
@@ -483,8 +483,8 @@ xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
 
 {wire_loads}
 * second DAC into Rd2 and a bench VCM
-xrd2p  d2p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
-xrd2n  d2n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
+xrd2p  d2p cm2 0 rd2_line
+xrd2n  d2n cm2 0 rd2_line
 {supplies}
 vcm    cm_src 0 pwl(0 0 {ramp} 0.9)
 rcm    cm_src cm 100
@@ -552,10 +552,9 @@ op
 
 
 def common(header, cells, text):
-    model, length = transition.second_dac_load(text)
     timing = dict(ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
                   half_period=f"{PERIOD / 2 - 1e-9:.6e}")
-    return dict(header=header, cells=cells, rd2_model=model, rd2_length=f"{length:g}",
+    return dict(header=header, cells=cells, rd2_line=transition.second_dac_line(text),
                 supplies=SUPPLIES.format(**timing), max_step=f"{MAX_STEP:.6e}", **timing)
 
 
@@ -580,10 +579,9 @@ def sweep_deck(header, cells, text, data, schedule):
 
 
 def switch_deck(header, cells, text):
-    model, length = transition.second_dac_load(text)
-    loads = []
+    loads = [transition.second_dac_line(text)]
     for net, _ in OUTPUTS:
-        loads += [f"vs{net}   {net}_sw {net} 0", f"xr{net}   {net} cm2 0 {model} l={length:g} mult=1 m=1"]
+        loads += [f"vs{net}   {net}_sw {net} 0", f"xr{net}   {net} cm2 0 rd2_line"]
     prints = {}
     for decision in (1, 0):
         lines = []

@@ -162,37 +162,89 @@ def rewire(text, name, changes, new_ports):
 
 
 # ------------------------------------------------------------------------------
+# Resistor lines
+# ------------------------------------------------------------------------------
+
+def is_resistor(device):
+    kind = device.name[0].lower()
+    return kind == "r" or (kind == "x" and "res" in device.model.lower())
+
+
+def resistor_line(circuit, start, end):
+    """Resistors in series from net start to net end, in order.
+
+    Extracted lines are chains of units, so each inner net must join exactly
+    two resistors. Capacitors on the way are left alone.
+    """
+    resistors = [device for device in circuit.devices if is_resistor(device)]
+    line = []
+
+    def on(node, net):
+        return on_net(node, net) if net is start else node.lower() == net.lower()
+
+    net = start
+    for _ in range(len(resistors) + 1):
+        found = [device for device in resistors
+                 if device not in line and any(on(node, net) for node in device.nodes[:2])]
+        if len(found) != 1:
+            raise NetlistError(f"{len(found)} resistors continue the line from {start} to {end} "
+                                       f"at {net} in {circuit.name}, expected 1")
+        device = found[0]
+        line.append(device)
+        first, second = device.nodes[:2]
+        following = second if on(first, net) else first
+        if on_net(following, end):
+            return line
+        if any(on_net(following, port) for port in circuit.ports):
+            raise NetlistError(f"the line from {start} in {circuit.name} reaches the port {following}")
+        net = following
+    raise NetlistError(f"no resistor line from {start} to {end} in {circuit.name}")
+
+
+def line_units(circuit, start, end, model):
+    """Drawn lengths in um of the units of one resistor line, in order from start."""
+    lengths = []
+    for device in resistor_line(circuit, start, end):
+        if device.model.lower() != model:
+            raise NetlistError(f"{device.name} from {start} to {end} is a {device.model}, not a {model}")
+        multiplier = number(device.parameters.get("m", "1")) * number(device.parameters.get("mult", "1"))
+        if multiplier != 1:
+            raise NetlistError(f"{device.name} from {start} to {end} has a multiplier of {multiplier:g}")
+        if "l" not in device.parameters:
+            raise NetlistError(f"{device.name} from {start} to {end} has no length")
+        lengths.append(number(device.parameters["l"]))
+    return lengths
+
+
+def chain_lines(name, first, last, body, model, lengths):
+    """SPICE lines of a chain of units from first to last, inner nets named after the chain."""
+    nets = [first] + [f"{name}_{index}" for index in range(1, len(lengths))] + [last]
+    return [f"x{name}{index} {nets[index]} {nets[index + 1]} {body} {model} l={length:.10g} mult=1 m=1"
+            for index, length in enumerate(lengths)]
+
+
+# ------------------------------------------------------------------------------
 # Next-stage load
 # ------------------------------------------------------------------------------
 
 NEXT_STAGE_MODEL = "sky130_fd_pr__res_high_po_0p35"
 
 
-def r21_length(text):
-    """Drawn length in um of R21, from integrator_second's inputs to its summing nets."""
+def r21_units(text):
+    """Drawn lengths in um of R21's units, from integrator_second's inputs to its summing nets."""
     circuit = subcircuit(text, "integrator_second")
-    lengths = []
-    for port, summing in (("INP", "XP"), ("INN", "XN")):
-        found = between(circuit.devices, [port], [summing])
-        if len(found) != 1:
-            raise NetlistError(f"expected one resistor from {port} to {summing} in integrator_second, "
-                               f"found {len(found)}")
-        device = found[0]
-        if device.model.lower() != NEXT_STAGE_MODEL:
-            raise NetlistError(f"R21 ({device.name}) is a {device.model}, not a {NEXT_STAGE_MODEL}")
-        multiplier = number(device.parameters.get("m", "1")) * number(device.parameters.get("mult", "1"))
-        if multiplier != 1:
-            raise NetlistError(f"R21 ({device.name}) has a multiplier of {multiplier:g}")
-        if "l" not in device.parameters:
-            raise NetlistError(f"R21 ({device.name}) has no length")
-        lengths.append(number(device.parameters["l"]))
-    if lengths[0] != lengths[1]:
-        raise NetlistError(f"R21 differs between the sides: {lengths[0]} and {lengths[1]} um")
-    return lengths[0]
+    sides = [line_units(circuit, port, summing, NEXT_STAGE_MODEL) for port, summing in (("INP", "XP"), ("INN", "XN"))]
+    if sides[0] != sides[1]:
+        raise NetlistError(f"R21 differs between the sides: {sides[0]} and {sides[1]} um")
+    return sides[0]
 
 
 def next_stage_text(text, source):
-    return f"* R21 of integrator_second, from {source}\n.param r21_length={r21_length(text):.10g}\n"
+    units = r21_units(text)
+    lines = [f"* R21 of integrator_second, from {source}", ".subckt r21_line a b body"]
+    lines += chain_lines("r", "a", "b", "body", NEXT_STAGE_MODEL, units)
+    lines += [".ends r21_line", f".csparam r21_units={len(units)}"]
+    return "\n".join(lines) + "\n"
 
 
 def next_stage(path):

@@ -52,8 +52,8 @@ class Stage:
 
 FIRST_LOAD = """
 * next stage: R21 into its virtual ground
-xnextp outp cm_src 0 sky130_fd_pr__res_high_po_0p35 l={{r21_length}}
-xnextn outn cm_src 0 sky130_fd_pr__res_high_po_0p35 l={{r21_length}}
+xnextp outp cm_src 0 r21_line
+xnextn outn cm_src 0 r21_line
 cnextp outp 0 60f
 cnextn outn 0 60f
 """

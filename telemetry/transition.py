@@ -163,14 +163,20 @@ def input_source(held, sign):
 
 
 def second_dac_load(text):
-    """Rd2 of integrator_second, found by its port net D2P."""
+    """Rd2 of integrator_second, the chain of units from its port net D2P to XP."""
     circuit = netlist.subcircuit(text, "integrator_second")
-    found = [device for device in circuit.devices
-             if "res_high_po" in device.model.lower() and "D2P" in [node.upper() for node in device.nodes]]
-    if len(found) != 1:
-        raise netlist.NetlistError(f"{len(found)} res_high_po on D2P in integrator_second, expected 1")
-    device = found[0]
-    return device.model, netlist.number(device.parameters["l"])
+    model = netlist.resistor_line(circuit, "D2P", "XP")[0].model
+    if "res_high_po" not in model.lower():
+        raise netlist.NetlistError(f"Rd2 of integrator_second is a {model}, not a res_high_po")
+    return model, netlist.line_units(circuit, "D2P", "XP", model.lower())
+
+
+def second_dac_line(text):
+    """Subcircuit rd2_line a b body: Rd2 as drawn, for the benches that load a DAC output with it."""
+    model, lengths = second_dac_load(text)
+    lines = ["* Rd2 of integrator_second", ".subckt rd2_line a b body"]
+    lines += netlist.chain_lines("r", "a", "b", "body", model, lengths)
+    return "\n".join(lines + [".ends rd2_line"]) + "\n"
 
 
 # wire loads of the top level, for the benches that rebuild part of it
@@ -216,10 +222,11 @@ xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
 xcmp   cmpp cmpn clk vdd q qb dout vdd 0             comparator
 xdac   q qb vdd refp refn d1n d1p d2n d2p vdd 0      feedback_dac
 
+{rd2_line}
 {wire_loads}
 * second DAC into Rd2 and a bench VCM
-xrd2p  d2p cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
-xrd2n  d2n cm2 0 {rd2_model} l={rd2_length} mult=1 m=1
+xrd2p  d2p cm2 0 rd2_line
+xrd2n  d2n cm2 0 rd2_line
 vcm2   cm2_src 0 pwl(0 0 {ramp} 0.9)
 rcm2   cm2_src cm2 100
 
@@ -254,12 +261,11 @@ wrdata {data} v(out1p) v(out1n) v(q) v(qb)
 
 
 def deck(header, cells, text, folder, held, reltol=1e-5, max_step=0.2e-9):
-    model, length = second_dac_load(text)
     stop = sample_times(len(held))[-1] + 4 * SAMPLE_LEAD
     timing = dict(ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
                   half_period=f"{PERIOD / 2 - 1e-9:.6e}")
     return DECK.format(
-        header=header, cells=cells, rd2_model=model, rd2_length=f"{length:g}", stop=f"{stop:.6e}",
+        header=header, cells=cells, rd2_line=second_dac_line(text), stop=f"{stop:.6e}",
         drive_p=input_source(held, 1), drive_n=input_source(held, -1),
         data=os.path.join(folder, "transition.txt"), reltol=f"{reltol:g}", max_step=f"{max_step:.3g}",
         wire_loads=OUTPUT_LOADS + SWITCH_LOADS, references=REFERENCES.format(**timing),

@@ -396,7 +396,12 @@ def test_search_deck_sets_seed_before_the_header_and_mismatch_after():
     header = lines.index(".include corner.spice")
     switch = lines.index(".param MC_MM_SWITCH=1")
     assert seed < header < switch
-    instances = [line.split()[0] for line in lines if line.startswith("x")]
+    inside = False
+    instances = []
+    for line in lines:
+        inside = (inside or line.startswith(".subckt")) and not line.startswith(".ends")
+        if line.startswith("x") and not inside:
+            instances.append(line.split()[0])
     assert instances[0] == "xcmp"
 
 

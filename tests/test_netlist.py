@@ -91,34 +91,66 @@ XRD2P XP D2P VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
 """
 
 
-def test_r21_length():
-    assert netlist.r21_length(SECOND) == pytest.approx(356.44)
-    assert netlist.next_stage_text(SECOND, "cells.spice").splitlines()[-1] == ".param r21_length=356.44"
+def test_r21_units():
+    assert netlist.r21_units(SECOND) == [pytest.approx(356.44)]
+    lines = netlist.next_stage_text(SECOND, "cells.spice").splitlines()
+    assert lines[1:] == [".subckt r21_line a b body",
+                         "xr0 a b body sky130_fd_pr__res_high_po_0p35 l=356.44 mult=1 m=1",
+                         ".ends r21_line", ".csparam r21_units=1"]
 
 
 def test_r21_of_another_kind_fails():
     with pytest.raises(netlist.NetlistError, match="not a sky130_fd_pr__res_high_po_0p35"):
-        netlist.r21_length(SECOND.replace("XR21P XP INP VSS sky130_fd_pr__res_high_po_0p35",
-                                          "XR21P XP INP VSS sky130_fd_pr__res_high_po_1p41"))
+        netlist.r21_units(SECOND.replace("XR21P XP INP VSS sky130_fd_pr__res_high_po_0p35",
+                                         "XR21P XP INP VSS sky130_fd_pr__res_high_po_1p41"))
 
 
 @pytest.mark.parametrize("change,message", [
     (("L=356.44 mult=1 m=1\nXR21N", "L=356.44 mult=1 m=2\nXR21N"), "multiplier"),
     (("INN XN VSS sky130_fd_pr__res_high_po_0p35 L=356.44", "INN XN VSS sky130_fd_pr__res_high_po_0p35 L=356.45"),
      "differs between the sides"),
-    (("XR21N INN XN", "XR21N INN XM"), "from INN to XN"),
+    (("XR21N INN XN", "XR21N INN XM"), "INN"),
     (("L=356.44 mult=1 m=1\nXR21N", "mult=1 m=1\nXR21N"), "no length"),
 ])
 def test_bad_r21_fails(change, message):
     with pytest.raises(netlist.NetlistError, match=message):
-        netlist.r21_length(SECOND.replace(*change))
+        netlist.r21_units(SECOND.replace(*change))
+
+
+# a flat extraction: R21 as three units in series, their inner nets numbered,
+# each unit with a wiring capacitor, and the units listed out of order
+CHAIN = """.subckt integrator_second INP INN D2P D2N OUTP OUTN VCM IBIAS VDD VSS
+X3 a_10_20# XP VSS sky130_fd_pr__res_high_po_0p35 l=118.9 mult=1 m=1
+X1 INP a_5_20# VSS sky130_fd_pr__res_high_po_0p35 l=118.7 mult=1 m=1
+X2 a_5_20# a_10_20# VSS sky130_fd_pr__res_high_po_0p35 l=118.8 mult=1 m=1
+X4 a_30_20# XN__1 VSS sky130_fd_pr__res_high_po_0p35 l=118.9 mult=1 m=1
+X5 INN a_20_20# VSS sky130_fd_pr__res_high_po_0p35 l=118.7 mult=1 m=1
+X6 a_20_20# a_30_20# VSS sky130_fd_pr__res_high_po_0p35 l=118.8 mult=1 m=1
+C0 a_5_20# VSS 1.2f
+C1 a_10_20# VSS 1.3f
+X7 XP D2P VSS sky130_fd_pr__res_high_po_0p35 l=100 mult=1 m=1
+.ends
+"""
+
+
+def test_r21_follows_the_whole_chain():
+    assert netlist.r21_units(CHAIN) == [pytest.approx(118.7), pytest.approx(118.8), pytest.approx(118.9)]
+    lines = netlist.next_stage_text(CHAIN, "cells.spice").splitlines()
+    assert lines[2:5] == ["xr0 a r_1 body sky130_fd_pr__res_high_po_0p35 l=118.7 mult=1 m=1",
+                          "xr1 r_1 r_2 body sky130_fd_pr__res_high_po_0p35 l=118.8 mult=1 m=1",
+                          "xr2 r_2 b body sky130_fd_pr__res_high_po_0p35 l=118.9 mult=1 m=1"]
+
+
+def test_broken_chain_fails():
+    with pytest.raises(netlist.NetlistError, match="continue the line"):
+        netlist.r21_units(CHAIN.replace("X2 a_5_20# a_10_20#", "X2 a_5_20# a_11_20#"))
 
 
 def test_next_stage_of_the_schematic():
     from pathlib import Path
 
     path = Path(__file__).resolve().parent.parent / "build" / "netlist" / "integrator_second.spice"
-    assert netlist.r21_length(path.read_text()) == pytest.approx(356.44)
+    assert sum(netlist.r21_units(path.read_text())) == pytest.approx(356.44, rel=0.01)
 
 
 def test_next_stage_command_fails_on_a_missing_file(tmp_path, capsys):

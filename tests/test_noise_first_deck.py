@@ -43,7 +43,11 @@ rhead r0 rb 1k
 rbody rb r1 {{l*1k}}
 .ends
 
-.param r21_length=9
+.subckt r21_line a b body
+xr0 a r21_1 body sky130_fd_pr__res_high_po_0p35 l=4
+xr1 r21_1 b body sky130_fd_pr__res_high_po_0p35 l=4
+.ends
+.csparam r21_units=2
 .param vdd=1.8
 """
 
@@ -62,7 +66,7 @@ def run_deck(tmp_path, shift=0.0, output="10k"):
 def test_deck_instantiates_integrator_first_alone():
     instances = [line.split() for line in DECK.read_text().splitlines() if line[:1].lower() == "x"]
     assert sorted({words[-1] if "=" not in words[-1] else words[-2] for words in instances}) == \
-        ["integrator_first", "sky130_fd_pr__res_high_po_0p35"]
+        ["integrator_first", "r21_line"]
 
 
 def test_noise_of_the_integrator_alone(tmp_path):

@@ -75,8 +75,8 @@ def test_comparator_clock_and_latch_in_the_decks():
 
 def test_first_stage_load_is_the_kit_resistor():
     text = stability.STAGES["first"].fixture.format(cell="integrator_first", clock="", latch="")
-    assert "xnextp outp cm_src 0 sky130_fd_pr__res_high_po_0p35 l={r21_length}" in text
-    assert "xnextn outn cm_src 0 sky130_fd_pr__res_high_po_0p35 l={r21_length}" in text
+    assert "xnextp outp cm_src 0 r21_line" in text
+    assert "xnextn outn cm_src 0 r21_line" in text
     deck = stability.deck(stability.STAGES["first"], "h.spice", "c.spice", text, [], 0.0, "run",
                           ["/root/build/netlist/next_stage.spice"])
     assert ".include /root/build/netlist/next_stage.spice" in deck
@@ -160,7 +160,7 @@ def test_servo_sets_the_difference_and_draws_no_current(tmp_path, offset):
     stage = stability.STAGES["first"]
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text(STAND_IN.format(shift=0.05))
-    (tmp_path / "next_stage.spice").write_text(".param r21_length=100\n")
+    (tmp_path / "next_stage.spice").write_text(".subckt r21_line a b body\nr1 a b 100k\n.ends\n")
     fixture = stage.fixture.format(cell=stage.cell, clock="", latch="")
     deck = stability.deck(stage, tmp_path / "header.spice", tmp_path / "cells.spice", fixture, [], offset,
                           str(tmp_path / "run"), [tmp_path / "next_stage.spice"])

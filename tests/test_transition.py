@@ -134,7 +134,8 @@ XR5 XN D2N VSS sky130_fd_pr__res_high_po_0p35 L=686.85 mult=1 m=1
 
 
 def test_second_dac_load_is_found_by_its_net():
-    assert transition.second_dac_load(CELLS) == ("sky130_fd_pr__res_high_po_0p35", pytest.approx(686.85))
+    assert transition.second_dac_load(CELLS) == ("sky130_fd_pr__res_high_po_0p35", [pytest.approx(686.85)])
+    assert "xr0 a b body sky130_fd_pr__res_high_po_0p35 l=686.85 mult=1 m=1" in transition.second_dac_line(CELLS)
 
 
 def test_missing_second_dac_load_fails():
