@@ -86,7 +86,7 @@ def analyse(samples, tone_bin, clock_hz, band_hz):
     if not np.all(np.isfinite(samples)):
         raise SpectrumError("record holds non-finite values")
     band_bin = int(np.floor(band_hz * points / clock_hz))
-    if not LOBE < tone_bin - LOBE and tone_bin + LOBE <= band_bin:
+    if not (LOBE < tone_bin - LOBE and tone_bin + LOBE <= band_bin):
         raise SpectrumError(f"tone bin {tone_bin} is not inside the band (bins {2 * LOBE + 1} to {band_bin - LOBE})")
 
     taper = window(points)

@@ -24,15 +24,15 @@ class ValidationError(ValueError):
 
 
 def read_figures(path):
-    """The last value printed under each name of FIGURES."""
+    """The one value printed under each name of FIGURES."""
     with open(path) as handle:
         text = handle.read()
     values = {}
     for name in FIGURES:
         found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-        if not found:
-            raise ValidationError(f"{path}: no {name}")
-        values[name] = float(found[-1])
+        if len(found) != 1:
+            raise ValidationError(f"{path}: {len(found)} values of {name}, expected one")
+        values[name] = float(found[0])
     return values
 
 

@@ -2,7 +2,6 @@
 # test_margin.py   Tian probe and phase margin
 # ------------------------------------------------------------------------------
 
-import shutil
 import subprocess
 
 import numpy as np
@@ -45,7 +44,7 @@ def two_pole(frequency, rload):
     return 1000 * first * load / (1e3 + load)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.usefixtures("ngspice")
 def test_tian_probe_on_known_loop(tmp_path):
     out = tmp_path / "probe.txt"
     deck = tmp_path / "probe.sp"

@@ -7,7 +7,6 @@ has an exact answer that also catches load noise counted by mistake."""
 
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,7 +17,7 @@ INCLUDE = ".include $ROOT/build/netlist/next_stage.spice"
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 10e3
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+pytestmark = pytest.mark.usefixtures("ngspice")
 
 # with a 10 kohm output stage into the 10 kohm load the load's own noise would
 # reach the input at the level of the source resistor's

@@ -50,6 +50,19 @@ def test_swapped_tone_and_harmonic_bins_fail():
         spectrum.analyse(record, 3 * TONE_BIN, CLOCK, BAND)
 
 
+@pytest.mark.parametrize("tone_bin", [253, 300, 4])
+def test_tone_lobe_outside_the_band_fails(tone_bin):
+    # the band ends at bin 256 and the lobe spans 4 bins either side
+    record = sine(0.5, tone_bin) + np.random.default_rng(2).normal(0.0, 1e-6, POINTS)
+    with pytest.raises(spectrum.SpectrumError, match="not inside the band"):
+        spectrum.analyse(record, tone_bin, CLOCK, BAND)
+
+
+def test_tone_lobe_at_the_band_edge_is_taken():
+    record = sine(0.5, 252) + np.random.default_rng(2).normal(0.0, 1e-6, POINTS)
+    assert spectrum.analyse(record, 252, CLOCK, BAND).sndr_db > 100
+
+
 @pytest.mark.parametrize("levels", [(1e-4, 1e-5), (1e-5, 1e-4)])
 def test_largest_spur_in_both_orders(levels):
     record = sine(0.5, TONE_BIN) + sine(0.5 * levels[0], 2 * TONE_BIN) + sine(0.5 * levels[1], 3 * TONE_BIN)

@@ -2,7 +2,6 @@
 # test_stability.py   readings, worst figures and decks of the stability bench
 # ------------------------------------------------------------------------------
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -96,7 +95,7 @@ print out_p out_n offset
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.usefixtures("ngspice")
 @pytest.mark.parametrize("latch,message", [
     ("1.79", ""), ("0.01", "not decided"), ("-1.79", "not decided"), ("", "latch missing")])
 def test_undecided_latch_is_refused(tmp_path, latch, message):
@@ -154,7 +153,7 @@ rbody r0 r1 {{l*1k}}
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.usefixtures("ngspice")
 @pytest.mark.parametrize("offset", [0.0, 0.4])
 def test_servo_sets_the_difference_and_draws_no_current(tmp_path, offset):
     stage = stability.STAGES["first"]

@@ -24,15 +24,22 @@ def write(path, text):
 
 def test_figures_read_by_name(tmp_path):
     path = tmp_path / "post.log"
-    path.write_text(LOG + "sfdr_db = 90.0\n")
+    path.write_text(LOG)
     values = validation.read_figures(str(path))
-    assert values == {"sndr_db": 81.5, "sfdr_db": 90.0, "hd2_dbc": -88.0, "hd3_dbc": -83.2}
+    assert values == {"sndr_db": 81.5, "sfdr_db": 84.5, "hd2_dbc": -88.0, "hd3_dbc": -83.2}
 
 
 def test_missing_figure_fails(tmp_path):
     path = tmp_path / "post.log"
     path.write_text(LOG.replace("hd3_dbc", "hd3"))
     with pytest.raises(validation.ValidationError):
+        validation.read_figures(str(path))
+
+
+def test_repeated_figure_fails(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text(LOG + "sfdr_db = 70.0\n")
+    with pytest.raises(validation.ValidationError, match="2 values of sfdr_db"):
         validation.read_figures(str(path))
 
 
