@@ -189,6 +189,19 @@ def _lookup(x, table):
 
 
 @njit(cache=True)
+def _saturated(m, rate, tables):
+    """The Miller node's rate, held at the ends of the measured output range."""
+    if (m >= tables[2, -1] and rate > 0.0) or (m <= tables[2, 0] and rate < 0.0):
+        return 0.0
+    return rate
+
+
+@njit(cache=True)
+def _outside(e, tables):
+    return e < tables[0, 0] or e > tables[0, -1]
+
+
+@njit(cache=True)
 def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2):
     e1, m1, v1, e2, m2, v2, q = state[0], state[1], state[2], state[3], state[4], state[5], state[6]
 
@@ -202,6 +215,7 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
         current = (u + noise[N_IN1] - e1) / first[RIN] + (vd1 + noise[N_D1] - e1) / first[RD]
         held = _lookup(m1, tables1[2:4])
         rate[M1] = (_lookup(e1 + noise[N_OTA1], tables1[0:2]) - _lookup(held, tables1[0:2])) / first[CC]
+        rate[M1] = _saturated(m1, rate[M1], tables1)
         rate[V1] = first[POLE] * (m1 - v1) + first[LEAD] * rate[M1]
         rate[E1] = (current - first[CAP] * rate[V1]) / (first[CAP] + first[CP])
 
@@ -217,6 +231,7 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
         current = (v1 + noise[N_IN2] - e2) / second[RIN] + (vd2 + noise[N_D2] - e2) / second[RD]
         held = _lookup(m2, tables2[2:4])
         rate[M2] = (_lookup(e2 + noise[N_OTA2], tables2[0:2]) - _lookup(held, tables2[0:2])) / second[CC]
+        rate[M2] = _saturated(m2, rate[M2], tables2)
         rate[V2] = second[POLE] * (m2 - v2) + second[LEAD] * rate[M2]
         rate[Q2] = branch / second[CAP]
         rate[E2] = (current - branch) / second[CP]
@@ -255,13 +270,17 @@ def _advance(state, span, steps, u, vd1, vd2, noise, first, second, tables1, tab
             state[i] += h * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]) / 6.0
         peaks[0] = max(peaks[0], abs(state[V1]))
         peaks[1] = max(peaks[1], abs(_second_output(state, vd2, noise, second)))
+        if first[IDEAL] == 0 and _outside(state[E1], tables1):
+            peaks[2] += 1
+        if second[IDEAL] == 0 and _outside(state[E2], tables2):
+            peaks[3] += 1
 
 
 @njit(cache=True)
 def _run(inputs, noise, state, old, first, second, tables1, tables2, quantiser, delay_table, dac, steps):
     count = len(inputs)
     bits = np.empty(count, dtype=np.int8)
-    peaks = np.zeros(2)
+    peaks = np.zeros(4)               # both output peaks, then steps outside each table
     offset, hysteresis, dac1_delay, dac2_delay = quantiser[0], quantiser[1], quantiser[2], quantiser[3]
     one1, zero1, one2, zero2, kick = dac[0], dac[1], dac[2], dac[3], dac[4]
     late = 0
@@ -414,12 +433,46 @@ def amplifier_tables(amplifier):
     points = TABLE_POINTS
     table = np.empty((4, points))
     table[0] = np.linspace(first_v[0], first_v[-1], points)
-    table[1] = np.interp(table[0], first_v, first_a)
+    table[1] = monotone_cubic(first_v, first_a, table[0])
 
     # input that holds each output level, the inverse of the DC transfer
     table[2] = np.linspace(transfer_out[0], transfer_out[-1], points)
-    table[3] = np.interp(table[2], transfer_out, transfer_v)
+    table[3] = monotone_cubic(transfer_out, transfer_v, table[2])
     return table
+
+
+def monotone_cubic(x, y, at):
+    """Piecewise cubic through (x, y) that keeps each interval's monotony.
+
+    The slopes are Fritsch and Carlson's harmonic means. A curve measured at
+    a coarse step then carries no kinks at its points, which a straight-line
+    table would turn into harmonics.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or np.any(np.diff(x) <= 0):
+        raise ModelError("a curve needs at least two points on a rising axis")
+    width = np.diff(x)
+    secant = np.diff(y) / width
+    slope = np.zeros(len(x))
+    slope[0], slope[-1] = secant[0], secant[-1]
+    inner_left, inner_right = secant[:-1], secant[1:]
+    same = inner_left * inner_right > 0
+    left_weight = 2 * width[1:] + width[:-1]
+    right_weight = width[1:] + 2 * width[:-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (left_weight + right_weight) / (left_weight / inner_left + right_weight / inner_right)
+    slope[1:-1] = np.where(same, mean, 0.0)
+
+    index = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
+    h = width[index]
+    s = np.clip((at - x[index]) / h, 0.0, 1.0)
+    h00 = (1 + 2 * s) * (1 - s) ** 2
+    h10 = s * (1 - s) ** 2
+    h01 = s**2 * (3 - 2 * s)
+    h11 = s**2 * (s - 1)
+    return h00 * y[index] + h10 * h * slope[index] + h01 * y[index + 1] + h11 * h * slope[index + 1]
 
 
 def simulate(parameters, inputs, noise=None, start=None, decision=1, duty=0.5):
@@ -461,6 +514,10 @@ def simulate(parameters, inputs, noise=None, start=None, decision=1, duty=0.5):
     bits, peaks, late, decision = _run(inputs, noise, state, decision, stage_vector(first), stage_vector(second),
                                        amplifier_tables(first.amplifier), amplifier_tables(second.amplifier),
                                        quantiser_vector, delay_table, dac_vector, steps_per_period(parameters))
+    for index, name in ((2, "first"), (3, "second")):
+        if peaks[index] > 0:
+            raise ModelError(f"the {name} integrator's virtual ground left its measured tables "
+                             f"in {int(peaks[index])} steps; the input overloads the loop")
     return Record(bits, peaks[0], peaks[1], late, state, decision)
 
 

@@ -162,3 +162,64 @@ def test_bad_runs_fail(real):
     flat = replace(synthetic_amplifier(), transfer_out_v=np.zeros(2001))
     with pytest.raises(model.ModelError):
         model.simulate(replace(parameters, first=replace(parameters.first, amplifier=flat)), np.zeros(10))
+
+
+# ------------------------------------------------------------------------------
+# Tables and overload
+# ------------------------------------------------------------------------------
+
+def test_monotone_cubic_known_answers():
+    x = np.array([-1.0, -0.2, 0.5, 2.0])
+    at = np.linspace(-1.0, 2.0, 301)
+    assert np.allclose(model.monotone_cubic(x, 3 * x - 1, at), 3 * at - 1)
+    assert np.allclose(model.monotone_cubic(x, x**2, x), x**2)
+
+    # a step stays monotone and inside its data
+    step = model.monotone_cubic([0, 1, 2, 3], [0, 0, 1, 1], at + 1)
+    assert np.all(np.diff(step) >= -1e-12) and step.min() >= 0 and step.max() <= 1
+
+
+def test_monotone_cubic_refuses_a_falling_axis():
+    with pytest.raises(model.ModelError):
+        model.monotone_cubic([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], [0.5])
+
+
+def tabulated_amplifier(step, span=0.4, rail=1.0, gain=300.0, unity_hz=15e6, pole_hz=60e6):
+    """Synthetic OTA whose DC transfer is tabulated every step volts of output."""
+    output = np.arange(-0.98 * rail, 0.98 * rail + 1e-12, step)
+    transfer = rail / gain * np.arctanh(output / rail)
+    inputs = np.linspace(-span, span, 801)
+    return model.Amplifier(False, inputs, 75e-6 * np.tanh(1e-3 * inputs / 75e-6), transfer, output,
+                           1e-3 / (2 * math.pi * unity_hz), pole_hz, half_gain_v=0.8 * rail)
+
+
+def tabulated(parameters, step, span=0.4):
+    return replace(parameters,
+                   first=replace(parameters.first, amplifier=tabulated_amplifier(step, span), summing_f=0.2e-12),
+                   second=replace(parameters.second, amplifier=tabulated_amplifier(step, span, unity_hz=25e6,
+                                                                                   pole_hz=80e6),
+                                  summing_f=0.1e-12))
+
+
+def test_figures_do_not_follow_the_table_step(real):
+    # with straight-line tables these two moved SFDR by 4.5 dB
+    ideal = model.ideal_parameters(real)
+    coarse = model.tone_record(tabulated(ideal, 0.03), None, 16384)
+    fine = model.tone_record(tabulated(ideal, 0.01), None, 16384)
+    assert coarse.sfdr_db == pytest.approx(fine.sfdr_db, abs=0.3)
+    assert coarse.sndr_db == pytest.approx(fine.sndr_db, abs=0.3)
+
+
+def test_overload_saturates_at_the_measured_range(real):
+    parameters = tabulated(model.ideal_parameters(real), 0.02, span=2.0)
+    periods = np.arange(8192)
+    record = model.simulate(parameters, loop.FULL_SCALE * 10 ** (3 / 20) * np.sin(2 * np.pi * 8 * periods / 8192))
+    assert 0.9 < record.peak_first <= 0.981
+    assert 0.9 < record.peak_second <= 0.981
+
+
+def test_overload_past_the_tables_stops(real):
+    parameters = tabulated(model.ideal_parameters(real), 0.02, span=0.05)
+    periods = np.arange(8192)
+    with pytest.raises(model.ModelError, match="left its measured tables"):
+        model.simulate(parameters, loop.FULL_SCALE * 10 ** (3 / 20) * np.sin(2 * np.pi * 8 * periods / 8192))
