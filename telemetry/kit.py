@@ -144,6 +144,34 @@ def resistor_length(width, ohms, corner="tt", temp=None):
     return 0.5 * (low + high)
 
 
+_COEFFICIENT = re.compile(r"^\+?\s*(vc[123]_body)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+@lru_cache(maxsize=None)
+def voltage_coefficients(width_code="0p35"):
+    """Body coefficients vc1, vc2, vc3 of a res_high_po, per volt across the device.
+
+    The simulator's models carry none, so they are read from the kit's
+    reference model of the same width in libs.ref. Its heads have their own
+    coefficients, which are left out.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    pdk = os.environ.get("PDK", "sky130A")
+    path = os.path.join(root, pdk, "libs.ref", "sky130_fd_pr", "spice",
+                        f"sky130_fd_pr__res_high_po_{width_code}.model.spice")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = _COEFFICIENT.match(line.strip())
+            if match:
+                if match.group(1) in values:
+                    raise RuntimeError(f"{match.group(1)} given twice in {path}")
+                values[match.group(1)] = float(match.group(2))
+    return tuple(_need(values, f"vc{order}_body", path) for order in (1, 2, 3))
+
+
 # ------------------------------------------------------------------------------
 # cap_mim_m3_1
 # ------------------------------------------------------------------------------

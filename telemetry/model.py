@@ -33,19 +33,21 @@ hysteresis, and both DACs move after a delay that grows as the comparator's
 input shrinks. Every first-DAC transition adds the charge of a fixed time of
 full-scale DAC current, whatever its direction. The DAC levels are measured
 at the switch outputs under their resistor loads, so they carry the switches'
-drop. The kit's res_high_po has no voltage coefficient, so every resistor is
-linear. Resistor and OTA input noise are held for one period at a time.
+drop. Every res_high_po line takes the body voltage coefficients of the kit's
+reference model on each unit's share of the voltage across it, because the
+simulator's models carry none. Resistor and OTA input noise are held for one
+period at a time.
 """
 
 import math
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from numba import njit
 
-from . import kit, loop, spectrum
+from . import kit, loop, netlist, spectrum
 
 CLOCK_HZ = loop.CLOCK_HZ
 PERIOD = 1.0 / CLOCK_HZ
@@ -89,6 +91,9 @@ class Stage:
     zero_ohm: float = 0.0
     summing_f: float = 0.0            # summing node to ground, per side
     dac_delay_s: float = 0.0
+    input_units: int = 0              # res_high_po units in series, 0 for a linear resistor
+    dac_units: int = 0
+    zero_units: int = 0
 
 
 @dataclass(frozen=True)
@@ -120,6 +125,7 @@ class Parameters:
     quantiser: Quantiser = Quantiser()
     dac: Dac = Dac()
     temp: float = 27.0
+    voltage_coefficients: tuple = (0.0, 0.0, 0.0)    # res_high_po body, per volt across a unit
 
 
 def slope_at_zero(x, y):
@@ -156,21 +162,34 @@ def ideal_parameters(real, conditions=loop.Conditions(), capacitance_f=1e-12):
 # ------------------------------------------------------------------------------
 
 # stage vector
-IDEAL, RIN, RD, CAP, RZ, CP, CC, POLE, LEAD = range(9)
+IDEAL, RIN, RD, CAP, RZ, CP, CC, POLE, LEAD, NIN, ND, NZ, VC1, VC2, VC3 = range(15)
 # state vector
 E1, M1, V1, E2, M2, V2, Q2 = range(7)
 # noise rows
 N_IN1, N_D1, N_OTA1, N_IN2, N_D2, N_OTA2 = range(6)
 
 
-def stage_vector(stage):
+def stage_vector(stage, coefficients=(0.0, 0.0, 0.0)):
     amplifier = stage.amplifier
+    units = [float(stage.input_units), float(stage.dac_units), float(stage.zero_units)]
     if amplifier.ideal:
         return np.array([1.0, stage.input_ohm, stage.dac_ohm, stage.capacitance_f, stage.zero_ohm,
-                         0.0, 0.0, 0.0, 0.0])
+                         0.0, 0.0, 0.0, 0.0, *units, *coefficients])
     return np.array([0.0, stage.input_ohm, stage.dac_ohm, stage.capacitance_f, stage.zero_ohm,
                      stage.summing_f, amplifier.miller_f, 2 * math.pi * amplifier.second_pole_hz,
-                     amplifier.second_pole_hz / amplifier.zero_hz])
+                     amplifier.second_pole_hz / amplifier.zero_hz, *units, *coefficients])
+
+
+@njit(cache=True)
+def _conductance(voltage, units, stage):
+    """Conductance of a line of equal units over its nominal, for the differential voltage across it.
+
+    Each side's line carries half the differential voltage, shared by its units.
+    """
+    if units <= 0.0:
+        return 1.0
+    x = abs(voltage) / (2.0 * units)
+    return 1.0 / (1.0 + stage[VC1] * x + stage[VC2] * x * x + stage[VC3] * x * x * x)
 
 
 @njit(cache=True)
@@ -207,12 +226,14 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
 
     # first integrator
     if first[IDEAL] > 0:
-        current = (u + noise[N_IN1]) / first[RIN] + (vd1 + noise[N_D1]) / first[RD]
+        current = ((u + noise[N_IN1]) / first[RIN] * _conductance(u, first[NIN], first)
+                   + (vd1 + noise[N_D1]) / first[RD] * _conductance(vd1, first[ND], first))
         rate[E1] = 0.0
         rate[V1] = current / first[CAP]
         rate[M1] = rate[V1]
     else:
-        current = (u + noise[N_IN1] - e1) / first[RIN] + (vd1 + noise[N_D1] - e1) / first[RD]
+        current = ((u + noise[N_IN1] - e1) / first[RIN] * _conductance(u - e1, first[NIN], first)
+                   + (vd1 + noise[N_D1] - e1) / first[RD] * _conductance(vd1 - e1, first[ND], first))
         held = _lookup(m1, tables1[2:4])
         rate[M1] = (_lookup(e1 + noise[N_OTA1], tables1[0:2]) - _lookup(held, tables1[0:2])) / first[CC]
         rate[M1] = _saturated(m1, rate[M1], tables1)
@@ -221,14 +242,16 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
 
     # second integrator
     if second[IDEAL] > 0:
-        current = (v1 + noise[N_IN2]) / second[RIN] + (vd2 + noise[N_D2]) / second[RD]
+        current = ((v1 + noise[N_IN2]) / second[RIN] * _conductance(v1, second[NIN], second)
+                   + (vd2 + noise[N_D2]) / second[RD] * _conductance(vd2, second[ND], second))
         rate[E2] = 0.0
         rate[M2] = 0.0
         rate[V2] = 0.0
         rate[Q2] = current / second[CAP]
     else:
-        branch = (e2 + v2 - q) / second[RZ]
-        current = (v1 + noise[N_IN2] - e2) / second[RIN] + (vd2 + noise[N_D2] - e2) / second[RD]
+        branch = (e2 + v2 - q) / second[RZ] * _conductance(e2 + v2 - q, second[NZ], second)
+        current = ((v1 + noise[N_IN2] - e2) / second[RIN] * _conductance(v1 - e2, second[NIN], second)
+                   + (vd2 + noise[N_D2] - e2) / second[RD] * _conductance(vd2 - e2, second[ND], second))
         held = _lookup(m2, tables2[2:4])
         rate[M2] = (_lookup(e2 + noise[N_OTA2], tables2[0:2]) - _lookup(held, tables2[0:2])) / second[CC]
         rate[M2] = _saturated(m2, rate[M2], tables2)
@@ -241,7 +264,8 @@ def _derivative(state, rate, u, vd1, vd2, noise, first, second, tables1, tables2
 def _second_output(state, vd2, noise, second):
     """Comparator input: the OTA output, or the ideal stage's capacitor plus Rz drop."""
     if second[IDEAL] > 0:
-        current = (state[V1] + noise[N_IN2]) / second[RIN] + (vd2 + noise[N_D2]) / second[RD]
+        current = ((state[V1] + noise[N_IN2]) / second[RIN] * _conductance(state[V1], second[NIN], second)
+                   + (vd2 + noise[N_D2]) / second[RD] * _conductance(vd2, second[ND], second))
         return state[Q2] + second[RZ] * current
     return state[V2]
 
@@ -511,7 +535,9 @@ def simulate(parameters, inputs, noise=None, start=None, decision=1, duty=0.5):
     dac_vector = np.array([dac.first_one_v, dac.first_zero_v, dac.second_one_v, dac.second_zero_v, kick])
     if decision not in (0, 1):
         raise ModelError(f"decision {decision!r} is not 0 or 1")
-    bits, peaks, late, decision = _run(inputs, noise, state, decision, stage_vector(first), stage_vector(second),
+    coefficients = parameters.voltage_coefficients
+    bits, peaks, late, decision = _run(inputs, noise, state, decision, stage_vector(first, coefficients),
+                                       stage_vector(second, coefficients),
                                        amplifier_tables(first.amplifier), amplifier_tables(second.amplifier),
                                        quantiser_vector, delay_table, dac_vector, steps_per_period(parameters))
     for index, name in ((2, "first"), (3, "second")):
@@ -634,9 +660,22 @@ def model_amplifier(measured):
         noise_v=np.asarray(measured.noise_v, float))
 
 
-def model_stage(measured, source_ohm=0.0):
+def model_stage(measured, source_ohm=0.0, units=(0, 0, 0)):
     return Stage(model_amplifier(measured), measured.input_ohm + source_ohm, measured.dac_ohm,
-                 measured.capacitance_f, measured.zero_ohm, measured.input_capacitance_f, measured.dac_delay_s)
+                 measured.capacitance_f, measured.zero_ohm, measured.input_capacitance_f, measured.dac_delay_s,
+                 *units)
+
+
+def unit_counts(text):
+    """res_high_po units in each integrator's input, DAC and zero lines, as simulated."""
+    first = netlist.subcircuit(text, "integrator_first")
+    second = netlist.subcircuit(text, "integrator_second")
+
+    def count(circuit, start, end):
+        return len(netlist.resistor_line(circuit, start, end))
+
+    return ((count(first, first.ports[0], "XP"), count(first, first.ports[2], "XP"), 0),
+            (count(second, second.ports[0], "XP"), count(second, second.ports[2], "XP"), count(second, "ZP", "XP")))
 
 
 def decided_delays(levels, delays):
@@ -653,13 +692,15 @@ def decided_delays(levels, delays):
     return levels[decided], delays[decided]
 
 
-def from_blocks(first, second, comparator, transition_s, temp):
+def from_blocks(first, second, comparator, transition_s, temp, units=((0, 0, 0), (0, 0, 0)),
+                coefficients=(0.0, 0.0, 0.0)):
     """Model parameters from the block characterisations of one corner."""
     levels, delays = decided_delays(comparator.delay_input_v, comparator.delay_s)
     quantiser = Quantiser(comparator.offset_v, comparator.hysteresis_v, levels, delays)
     dac = Dac(comparator.dac1_one_v, comparator.dac1_zero_v, comparator.dac2_one_v, comparator.dac2_zero_v,
               transition_s, comparator.switch_ohm)
-    return Parameters(model_stage(first, SOURCE_OHM), model_stage(second), quantiser, dac, temp)
+    return Parameters(model_stage(first, SOURCE_OHM, units[0]), model_stage(second, units=units[1]),
+                      quantiser, dac, temp, tuple(coefficients))
 
 
 def measured_parameters(folder, header, cells):
@@ -675,7 +716,19 @@ def measured_parameters(folder, header, cells):
     second = amplifier.characterise("second", folder, header, cells)
     decision = comparator.characterise(folder, header, cells, vdd, seed)
     charge = transition.measure(folder, header, cells, vdd, *TRANSITION_SETTINGS)
-    return from_blocks(first, second, decision, charge.transition_time(PERIOD), temp)
+    with open(cells) as handle:
+        units = unit_counts(handle.read())
+    return from_blocks(first, second, decision, charge.transition_time(PERIOD), temp, units,
+                       kit.voltage_coefficients())
+
+
+def resistor_record(parameters, points=RECORD_POINTS):
+    """Noise-free record of the measured passives with ideal OTAs, comparator and DAC."""
+    ideal = replace(parameters,
+                    first=replace(parameters.first, amplifier=Amplifier(), summing_f=0.0),
+                    second=replace(parameters.second, amplifier=Amplifier(), summing_f=0.0),
+                    quantiser=Quantiser(), dac=Dac())
+    return tone_record(ideal, None, points)
 
 
 # ------------------------------------------------------------------------------
@@ -694,6 +747,9 @@ def parameter_lines(parameters):
             (f"{name}_zero_kohm", stage.zero_ohm / 1e3),
             (f"{name}_summing_ff", stage.summing_f * 1e15),
             (f"{name}_dac_delay_ps", stage.dac_delay_s * 1e12),
+            (f"{name}_input_units", stage.input_units),
+            (f"{name}_dac_units", stage.dac_units),
+            (f"{name}_zero_units", stage.zero_units),
             (f"{name}_transconductance_us", amplifier.transconductance_s * 1e6),
             (f"{name}_tail_ua", 1e6 * 0.5 * (amplifier.first_stage_a[-1] - amplifier.first_stage_a[0])),
             (f"{name}_miller_pf", amplifier.miller_f * 1e12),
@@ -719,6 +775,9 @@ def parameter_lines(parameters):
         ("dac_switch_ohm", dac.switch_ohm),
         ("transition_charge_ps", dac.transition_s * 1e12),
         ("temperature_c", parameters.temp),
+        ("resistor_vc1_per_v", parameters.voltage_coefficients[0]),
+        ("resistor_vc2_per_v2", parameters.voltage_coefficients[1]),
+        ("resistor_vc3_per_v3", parameters.voltage_coefficients[2]),
     ]
     return [f"{name} = {value:.6g}" for name, value in lines]
 
@@ -752,6 +811,13 @@ def main(argv):
         print(f"hd2_dbc = {record.hd2_dbc:.2f}")
         print(f"hd3_dbc = {record.hd3_dbc:.2f}")
         return 0
+
+    # harmonics of the resistors' voltage coefficients alone
+    linear = resistor_record(replace(parameters, voltage_coefficients=(0.0, 0.0, 0.0)))
+    bent = resistor_record(parameters)
+    print(f"resistor_hd2_dbc = {bent.hd2_dbc:.2f}")
+    print(f"resistor_hd3_dbc = {bent.hd3_dbc:.2f}")
+    print(f"linear_hd3_dbc = {linear.hd3_dbc:.2f}")
 
     result = figures(parameters, duty=duty)
     labels = [str(seed) for seed in SEEDS] + ["off"]
