@@ -44,16 +44,6 @@ C {lab_pin.sym} 620 70 0 1 {name=l9 lab=IB2}
 C {lab_pin.sym} 580 100 0 0 {name=l10 lab=G}
 C {lab_pin.sym} 620 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l12 lab=VSS}
-T {wire} 760 20 0 0 0.2 0.2 {}
-C {capa.sym} 800 100 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 800 70 0 0 {name=l13 lab=IBIAS}
-C {lab_pin.sym} 800 130 0 0 {name=l14 lab=VSS}
-C {capa.sym} 900 100 0 0 {name=CW2 m=1 value=30f}
-C {lab_pin.sym} 900 70 0 0 {name=l15 lab=IB1}
-C {lab_pin.sym} 900 130 0 0 {name=l16 lab=VSS}
-C {capa.sym} 1000 100 0 0 {name=CW3 m=1 value=30f}
-C {lab_pin.sym} 1000 70 0 0 {name=l17 lab=IB2}
-C {lab_pin.sym} 1000 130 0 0 {name=l18 lab=VSS}
 T {power-down switches} 160 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MPASS L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
