@@ -250,34 +250,6 @@ C {lab_pin.sym} 3120 300 0 1 {name=lMT15b lab=VSS}
 T {same as YN1} 3040 350 0 0 0.2 0.2 {}
 
 T {----------------------------
- Wire loads
-----------------------------} 40 480 0 0 0.3 0.3 {}
-C {capa.sym} 100 600 0 0 {name=CW1 m=1 value=15f}
-C {lab_pin.sym} 100 570 0 0 {name=lCW1p lab=QN}
-C {lab_pin.sym} 100 630 0 0 {name=lCW1m lab=VSS}
-T {wire} 120 640 0 0 0.2 0.2 {}
-C {capa.sym} 300 600 0 0 {name=CW2 m=1 value=15f}
-C {lab_pin.sym} 300 570 0 0 {name=lCW2p lab=QBN}
-C {lab_pin.sym} 300 630 0 0 {name=lCW2m lab=VSS}
-T {wire} 320 640 0 0 0.2 0.2 {}
-C {capa.sym} 500 600 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 500 570 0 0 {name=lCW3p lab=QX}
-C {lab_pin.sym} 500 630 0 0 {name=lCW3m lab=VSS}
-T {wire} 520 640 0 0 0.2 0.2 {}
-C {capa.sym} 700 600 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 700 570 0 0 {name=lCW4p lab=QBX}
-C {lab_pin.sym} 700 630 0 0 {name=lCW4m lab=VSS}
-T {wire} 720 640 0 0 0.2 0.2 {}
-C {capa.sym} 900 600 0 0 {name=CW5 m=1 value=15f}
-C {lab_pin.sym} 900 570 0 0 {name=lCW5p lab=QP}
-C {lab_pin.sym} 900 630 0 0 {name=lCW5m lab=VSS}
-T {wire} 920 640 0 0 0.2 0.2 {}
-C {capa.sym} 1100 600 0 0 {name=CW6 m=1 value=15f}
-C {lab_pin.sym} 1100 570 0 0 {name=lCW6p lab=QBP}
-C {lab_pin.sym} 1100 630 0 0 {name=lCW6m lab=VSS}
-T {wire} 1120 640 0 0 0.2 0.2 {}
-
-T {----------------------------
  Power-down gating
 ----------------------------} 40 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -600 0 0 {name=MD4E L=0.15 W=4 nf=1 mult=1
