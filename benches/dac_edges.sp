@@ -59,6 +59,7 @@ cwyn1 yn1 0 20f
 cwyp2 yp2 0 20f
 cwyn2 yn2 0 20f
 
+* a 0.1 ns step moved the skews by up to 9 ps
 .tran 10p 200n
 
 .control

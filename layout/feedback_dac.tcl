@@ -198,8 +198,8 @@ rect nwell [expr {$west - 0.4}] $well_y [expr {$east + 0.4}] [expr {$vdd_top + 0
 #
 # Mirrored nets take mirrored trunks. VREFP and VREFN have one on each side, so
 # both halves see the same strap. Each reference carries under 2 uA, and its
-# longest path (a 30 um metal2 track and a 35 um metal3 trunk, both 0.4 um
-# wide) is under 20 ohm, so the drop stays below 0.1 mV.
+# longest path (a 27 um metal2 track and a 42 um metal3 trunk, both 0.4 um
+# wide) is under 15 ohm, so the drop stays below 0.1 mV.
 
 set trunks {
     Q     -12.0  QB    12.0
