@@ -5,7 +5,10 @@
 
 The transistor runs are the modulator_dc deck with its states written out.
 The model starts, noise-free, from those states just before rising edge 64 and
-runs the 256 decisions that the deck's mean covers.
+runs the 256 decisions that the deck's mean covers. Because the means hardly
+move with the loop's dynamics, the first integrator's output 32 periods after
+the start is compared as well, which a wrong bandwidth, delay or transition
+charge moves.
 """
 
 import os
@@ -21,6 +24,7 @@ DECK = os.path.join(os.path.dirname(__file__), os.pardir, "benches", "modulator_
 LEVELS = (0.4, -0.4)
 START_CYCLE = 64
 CYCLES = 256
+STATE_CYCLES = 32
 SAMPLE_LEAD = 1e-9
 
 # differential pairs of the model's states; the Miller nodes start at the outputs
@@ -60,14 +64,14 @@ def read_mean(log):
     return float(found[0])
 
 
-def read_start(path, vdd, first_edge, period):
-    """Model states and DAC decision just before rising edge START_CYCLE."""
+def read_start(path, vdd, first_edge, period, cycle=START_CYCLE):
+    """Model states and DAC decision just before rising edge cycle."""
     data = np.loadtxt(path, ndmin=2)
     columns = 2 + 2 * len(STATE_NETS)
     if data.shape[1] != columns or len(data) < 2:
         raise AgreementError(f"{path}: expected {columns} columns, got {data.shape}")
     time = data[:, 0]
-    when = first_edge + START_CYCLE * period - SAMPLE_LEAD
+    when = first_edge + cycle * period - SAMPLE_LEAD
     if not time[0] <= when <= time[-1]:
         raise AgreementError(f"{path}: the run does not reach {when:.3e} s")
     values = [np.interp(when, time, data[:, column]) for column in range(1, columns)]
@@ -87,6 +91,12 @@ def model_mean(parameters, vin, state, decision):
     """Mean of the decision in force at START_CYCLE and the next CYCLES - 1."""
     record = model.simulate(parameters, np.full(CYCLES, vin), start=state, decision=decision)
     return (decision + int(np.sum(record.bits[:CYCLES - 1]))) / CYCLES
+
+
+def model_state(parameters, vin, state, decision, cycles=STATE_CYCLES):
+    """First integrator output of the model, cycles periods after the start."""
+    record = model.simulate(parameters, np.full(cycles, vin), start=state, decision=decision)
+    return float(record.state[model.V1])
 
 
 def constant(template, name):
@@ -146,7 +156,7 @@ def main():
     runs = finish_runs(jobs)
     first_edge, period = constant(template, "first_edge"), constant(template, "period")
 
-    errors = []
+    errors, state_errors = [], []
     for vin, data, transistor in runs:
         state, decision = read_start(data, vdd, first_edge, period)
         behaviour = model_mean(parameters, vin, state, decision)
@@ -154,7 +164,14 @@ def main():
         print(f"transistor_mean_{tag} = {transistor:.4f}")
         print(f"model_mean_{tag} = {behaviour:.4f}")
         errors.append(abs(behaviour - transistor))
+
+        later, _ = read_start(data, vdd, first_edge, period, START_CYCLE + STATE_CYCLES)
+        modelled = model_state(parameters, vin, state, decision)
+        print(f"transistor_v1_{tag}_mv = {1e3 * later[model.V1]:.2f}")
+        print(f"model_v1_{tag}_mv = {1e3 * modelled:.2f}")
+        state_errors.append(abs(modelled - later[model.V1]))
     print(f"mean_error = {max(errors):.4f}")
+    print(f"state_error_mv = {1e3 * max(state_errors):.2f}")
     return 0
 
 

@@ -57,3 +57,25 @@ def test_model_mean_counts_the_decision_in_force():
     expected = (0 + int(np.sum(record.bits[:-1]))) / agreement.CYCLES
     assert agreement.model_mean(parameters, 0.4, np.zeros(7), 0) == expected
     assert abs(expected - 0.75) < 0.02
+
+
+def test_state_after_32_cycles_moves_with_the_delay():
+    from dataclasses import replace
+
+    from telemetry import loop
+
+    real = sizing.chosen_design().real
+    nominal = model.ideal_parameters(real, loop.Conditions(delay=0.5))
+    late = model.ideal_parameters(real, loop.Conditions(delay=0.6))
+    warm = model.simulate(nominal, np.full(64, 0.4))
+    start, decision = warm.state, warm.decision
+
+    # the model against itself reads zero, a tenth of a period more delay does not
+    same = model.simulate(nominal, np.full(32, 0.4), start=start.copy(), decision=decision).state[model.V1]
+    assert agreement.model_state(nominal, 0.4, start.copy(), decision) == pytest.approx(same, abs=1e-12)
+    moved = agreement.model_state(late, 0.4, start.copy(), decision)
+    assert abs(moved - same) > 0.01
+
+    # and a wrong transition charge moves it too
+    charged = replace(nominal, dac=replace(nominal.dac, transition_s=20e-12))
+    assert abs(agreement.model_state(charged, 0.4, start.copy(), decision) - same) > 1e-4
