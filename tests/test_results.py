@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# test_results.py   results tables of the README and datasheet
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from telemetry import record, results
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise at 125 C | at most 55 | 30.1 | uVrms | ss_hot | 24.0 | 30.1 | met after extraction |
+| Power | at most 1700 | 414 | uW | tt | 414 | 414 | met on the schematic |
+"""
+VALUES = """row,where,value,unit,netlist
+noise,ss_hot,30.1,uVrms,extracted
+noise,tt,27.25,uVrms,extracted
+noise,ff_cold,24.0,uVrms,extracted
+power,tt vin=0.4,414.0,uW,schematic
+"""
+
+
+def run_folder(tmp_path, table=TABLE, values=VALUES, name="modulator"):
+    folder = tmp_path / name
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "spec" / "values.csv").write_text(values)
+    return str(folder)
+
+
+def test_rows_least_typical_greatest(tmp_path):
+    noise, power = results.rows(run_folder(tmp_path))
+    assert (noise.least, noise.typical, noise.greatest) == ("24", "27.25", "30.1")
+    assert (power.least, power.typical, power.greatest) == (".", "414", ".")
+    assert noise.configuration == "modulator" and noise.netlist == "extracted"
+
+
+def test_values_in_either_order(tmp_path):
+    lines = VALUES.splitlines()
+    swapped = "\n".join([lines[0], lines[3], lines[2], lines[1], lines[4]]) + "\n"
+    noise, _ = results.rows(run_folder(tmp_path, values=swapped))
+    assert (noise.least, noise.greatest) == ("24", "30.1")
+
+
+def test_unpaired_rows_fail(tmp_path):
+    with pytest.raises(record.RecordError, match="does not pair"):
+        results.rows(run_folder(tmp_path, values=VALUES.replace("30.1", "31.5")))
+    with pytest.raises(record.RecordError, match="rows in table.md"):
+        results.rows(run_folder(tmp_path / "more", values=VALUES + "extra,tt,1.0,,schematic\n"))
+
+
+def test_tables_written_between_marks(tmp_path):
+    folder = run_folder(tmp_path)
+    readme = tmp_path / "README.md"
+    datasheet = tmp_path / "datasheet.rst"
+    readme.write_text("# Title\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\nafter\n")
+    datasheet.write_text("Title\n\n.. results: begin\n\nold\n\n.. results: end\n\nafter\n")
+    results.write("abc1234", [folder], str(readme), str(datasheet))
+    text = readme.read_text()
+    assert "old" not in text and "after" in text and "at commit abc1234" in text
+    assert "| modulator | Noise at 125 C | at most 55 | 30.1 | uVrms | ss_hot | extracted |" in text
+    sheet = datasheet.read_text()
+    assert "Noise at 125 C" in sheet and "27.25" in sheet and "old" not in sheet
+
+
+def test_missing_marks_fail(tmp_path):
+    folder = run_folder(tmp_path)
+    readme = tmp_path / "README.md"
+    datasheet = tmp_path / "datasheet.rst"
+    readme.write_text("no marks\n")
+    datasheet.write_text(".. results: begin\n.. results: end\n")
+    with pytest.raises(record.RecordError, match="expected one"):
+        results.write("abc1234", [folder], str(readme), str(datasheet))
