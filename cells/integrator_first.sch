@@ -238,6 +238,8 @@ C {lab_pin.sym} 1220 1430 0 1 {name=l103 lab=TAILC}
 C {lab_pin.sym} 1220 1400 0 1 {name=l104 lab=VSS}
 T {Keep MC1 the only gate on CMS, because the
 CM stability bench breaks the loop there.} 1000 1470 0 0 0.2 0.2 {}
+T {CMFB pair, lvt for headroom at a 0.9 V
+common mode, L=1 to hold its offset small} 1000 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=MC3 L=2 W=7.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

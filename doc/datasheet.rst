@@ -168,10 +168,8 @@ specification's limit of 70 dB and 2.4 dB above its stretch goal.
 The modulator draws 414 uW at tt against a limit of 1700 uW
 (``modulator_dc``, commit a7ef437). The figure counts the supply, both
 references, VCM and the bias input over the last 256 of 320 periods at
-+0.4 V, read at the pins, so the blocks' shares were not measured apart. Their
-design currents are 150 µA for integrator_first, 120 µA for
-integrator_second, 40 µA for the comparator and DAC drivers and 30 µA for the
-bias block.
++0.4 V, read at the pins. The blocks' shares were not measured apart, and no
+per-block current is quoted.
 
 6. Capacitance sizing
 ---------------------
@@ -427,8 +425,9 @@ OpenROAD flow on sky130hd with both Liberty corners (``flow/config.mk``).
 ---------
 
 integrator_first measures 196.5 x 123.8 µm (24,322 µm²). The OTA1 input pair,
-load mirrors and output stage are interdigitated with dummies inside tap
-rings. Rin± and Rd1± are eight 45 µm units each in one common-centroid row
+the output stage and the two load mirrors are interdigitated with dummies
+inside tap rings. The CMFB loads MLC1 and MLC2 sit in two separate rows, each
+beside one CMFB device, and are not interdigitated. Rin± and Rd1± are eight 45 µm units each in one common-centroid row
 with end dummies, and C1± is four MIM columns in ABBA order between dummy
 columns. The nets that the stability bench breaks are labelled.
 

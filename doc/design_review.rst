@@ -152,9 +152,11 @@ until that part was built.
      - The drawn first integrator gets its own configuration of kind analog
        that runs noise_first and stability_first on the extracted netlist at
        every corner with the same limits.
-     - ``signoff/integrator_first.toml`` (noise_first at every corner on the
-       extracted netlist), and the extracted netlist in every modulator bench
-       that instantiates the block.
+     - ``signoff/integrator_first.toml`` runs noise_first at every corner on
+       the extracted netlist. The OTA1 margins are held by stability_first of
+       ``signoff/modulator.toml``, whose layout key puts the extraction into
+       every modulator bench that instantiates the block; the analog
+       configuration does not run stability_first.
 
 3. Review of the first circuit
 ------------------------------

@@ -38,7 +38,7 @@ schematics.
 
 The drawn first integrator measures 196.5 x 123.8 µm (24,322 µm²). Its input
 pair, load mirrors and output stage are interdigitated with dummies inside tap
-rings, Rin± and Rd1± are eight 45 µm units each in one common-centroid row with
+rings (the CMFB loads MLC1 and MLC2 sit in separate rows), Rin± and Rd1± are eight 45 µm units each in one common-centroid row with
 end dummies, and C1± is four MIM columns in ABBA order between dummy columns.
 
 ![integrator_first layout](doc/layout_integrator_first.png)
