@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-png plots test sizing sweep tone tone-fine model-validation crossings mismatch deck-step run-tt decimator signoff clean
+.PHONY: all netlist layout layout-png plots test sizing sweep sweep-extracted tone tone-fine model-validation crossings mismatch deck-step run-tt decimator signoff clean
 
 all: netlist layout
 
@@ -64,6 +64,9 @@ sizing:
 
 sweep:
 	$(PYTHON) -m telemetry.sweep doc/loop_sweep.rst
+
+sweep-extracted:
+	$(PYTHON) -m telemetry.sweep extracted doc/loop_extracted.rst
 
 # ------------------------------------------------------------------------------
 # Runs outside CI

@@ -272,6 +272,10 @@ def evaluate(real, conditions, points=65536, amplitude=MINUS_6_DBFS):
 # ------------------------------------------------------------------------------
 
 SPREAD = (0.72, 0.79, 1.0, 1.26, 1.37)
+
+# the drawn first integrator's RC reaches 1.406 of the sized value at ss_hot,
+# because each resistor unit carries its own heads and Magic adds the MIM fringe
+EXTRACTED_SPREAD = SPREAD + (1.41,)
 PERIOD_NS = 1e9 / CLOCK_HZ
 EDGE_DELAYS = (0.45 + 1 / PERIOD_NS, 0.55 + 4 / PERIOD_NS)
 OTA_LAG = {"first": 1 / (2 * math.pi * 15e6 * 0.7), "second": 1 / (2 * math.pi * 25e6 * 0.7)}
@@ -308,7 +312,7 @@ def level_amplitude(dbfs):
     return FULL_SCALE * 10 ** (dbfs / 20)
 
 
-def sweep_point(oob_gain, centre_rc, centre_delay, line_delays, points=65536, levels_dbfs=()):
+def sweep_point(oob_gain, centre_rc, centre_delay, line_delays, points=65536, levels_dbfs=(), spread=SPREAD):
     """Worst SQNR over the grid, and the design scaled from the -6 dBFS peaks.
 
     Records at levels_dbfs are added to the -6 dBFS one for the SQNR figures;
@@ -320,15 +324,15 @@ def sweep_point(oob_gain, centre_rc, centre_delay, line_delays, points=65536, le
     worst = (math.inf, None)
     worst_mean = math.inf
     peaks = [0.0, 0.0]
-    for spread in SPREAD:
+    for ratio in spread:
         for delay in EDGE_DELAYS:
-            first, second = extras(line_delays, spread)
-            conditions = Conditions(spread * centre_rc, delay, first, second)
+            first, second = extras(line_delays, ratio)
+            conditions = Conditions(ratio * centre_rc, delay, first, second)
             sqnr, high1, high2 = evaluate(unit, conditions, points)
             peaks = [max(peaks[0], high1), max(peaks[1], high2)]
             records = [sqnr] + [evaluate(unit, conditions, points, level_amplitude(level))[0] for level in extra_levels]
             if min(records) < worst[0]:
-                worst = (min(records), (spread, round(delay, 3)))
+                worst = (min(records), (ratio, round(delay, 3)))
             worst_mean = min(worst_mean, sum(records) / len(records))
     chosen = scaled(oob_gain, centre_rc, centre_delay, typical_peaks, peaks)
     peak1 = peaks[0] * chosen.real.a1
