@@ -20,26 +20,17 @@ C {iopin.sym} -400 -40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p10 lab=VSS}
 
 T {-- Integrator passives -------------------------------------------------} 100 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=R21P L=356.44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=R21P L=345.02 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=INP}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=XP}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=VSS}
-T {356 kOhm, from k21} 140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=R21N L=356.44 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {356 kOhm, from k21. Drawn as 13 units of 26.54 um in series,
+355.7 kOhm at tt with their heads. One device here, because
+make netlist reads the next stage load from a single R21.} 140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=R21N L=345.02 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=INN}
 C {lab_pin.sym} 400 30 0 1 {name=l5 lab=XN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
-T {356 kOhm, from k21} 340 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=RD2P L=686.85 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l7 lab=D2P}
-C {lab_pin.sym} 600 30 0 1 {name=l8 lab=XP}
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=VSS}
-T {684 kOhm, RC line limit} 540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=RD2N L=686.85 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -30 0 1 {name=l10 lab=D2N}
-C {lab_pin.sym} 800 30 0 1 {name=l11 lab=XN}
-C {lab_pin.sym} 780 0 0 0 {name=l12 lab=VSS}
-T {684 kOhm, RC line limit} 740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RZP L=61.83 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=XP}
 C {lab_pin.sym} 1000 30 0 1 {name=l14 lab=ZP}
@@ -255,28 +246,208 @@ C {lab_pin.sym} 1800 1570 0 1 {name=l109 lab=CMS}
 C {lab_pin.sym} 1800 1630 0 1 {name=l110 lab=OUTN}
 T {Keep every other gate off CMS, because the CM stability bench breaks the loop at the MC1 gate.} 1140 1720 0 0 0.2 0.2 {}
 
-T {-- Wire loads ----------------------------------------------------------} 100 1850 0 0 0.3 0.3 {}
-C {capa.sym} 200 2000 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 200 1970 0 1 {name=l111 lab=XP}
-C {lab_pin.sym} 200 2030 0 1 {name=l112 lab=VSS}
-T {wire} 180 2050 0 0 0.2 0.2 {}
-C {capa.sym} 400 2000 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 400 1970 0 1 {name=l113 lab=XN}
-C {lab_pin.sym} 400 2030 0 1 {name=l114 lab=VSS}
-T {wire} 380 2050 0 0 0.2 0.2 {}
-C {capa.sym} 600 2000 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 600 1970 0 1 {name=l115 lab=MIDP}
-C {lab_pin.sym} 600 2030 0 1 {name=l116 lab=VSS}
-T {wire} 580 2050 0 0 0.2 0.2 {}
-C {capa.sym} 800 2000 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 800 1970 0 1 {name=l117 lab=MIDN}
-C {lab_pin.sym} 800 2030 0 1 {name=l118 lab=VSS}
-T {wire} 780 2050 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2000 0 0 {name=CW5 m=1 value=10f}
-C {lab_pin.sym} 1000 1970 0 1 {name=l119 lab=OUTP}
-C {lab_pin.sym} 1000 2030 0 1 {name=l120 lab=VSS}
-T {wire} 980 2050 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2000 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 1200 1970 0 1 {name=l121 lab=OUTN}
-C {lab_pin.sym} 1200 2030 0 1 {name=l122 lab=VSS}
-T {wire} 1180 2050 0 0 0.2 0.2 {}
+T {-- Rd2 chains ----------------------------------------------------------} 100 1850 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 2000 0 0 {name=RD2P1 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 1970 0 1 {name=l200 lab=D2P}
+C {lab_pin.sym} 160 2030 0 1 {name=l201 lab=rd2p_1}
+C {lab_pin.sym} 140 2000 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 2000 0 0 {name=RD2P2 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 220 1970 0 1 {name=l203 lab=rd2p_1}
+C {lab_pin.sym} 220 2030 0 1 {name=l204 lab=rd2p_2}
+C {lab_pin.sym} 200 2000 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 280 2000 0 0 {name=RD2P3 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 280 1970 0 1 {name=l206 lab=rd2p_2}
+C {lab_pin.sym} 280 2030 0 1 {name=l207 lab=rd2p_3}
+C {lab_pin.sym} 260 2000 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 2000 0 0 {name=RD2P4 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 1970 0 1 {name=l209 lab=rd2p_3}
+C {lab_pin.sym} 340 2030 0 1 {name=l210 lab=rd2p_4}
+C {lab_pin.sym} 320 2000 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2000 0 0 {name=RD2P5 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1970 0 1 {name=l212 lab=rd2p_4}
+C {lab_pin.sym} 400 2030 0 1 {name=l213 lab=rd2p_5}
+C {lab_pin.sym} 380 2000 0 0 {name=l214 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 2000 0 0 {name=RD2P6 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 1970 0 1 {name=l215 lab=rd2p_5}
+C {lab_pin.sym} 460 2030 0 1 {name=l216 lab=rd2p_6}
+C {lab_pin.sym} 440 2000 0 0 {name=l217 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 2000 0 0 {name=RD2P7 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1970 0 1 {name=l218 lab=rd2p_6}
+C {lab_pin.sym} 520 2030 0 1 {name=l219 lab=rd2p_7}
+C {lab_pin.sym} 500 2000 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 2000 0 0 {name=RD2P8 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 1970 0 1 {name=l221 lab=rd2p_7}
+C {lab_pin.sym} 580 2030 0 1 {name=l222 lab=rd2p_8}
+C {lab_pin.sym} 560 2000 0 0 {name=l223 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 2000 0 0 {name=RD2P9 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 1970 0 1 {name=l224 lab=rd2p_8}
+C {lab_pin.sym} 640 2030 0 1 {name=l225 lab=rd2p_9}
+C {lab_pin.sym} 620 2000 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2000 0 0 {name=RD2P10 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1970 0 1 {name=l227 lab=rd2p_9}
+C {lab_pin.sym} 700 2030 0 1 {name=l228 lab=rd2p_10}
+C {lab_pin.sym} 680 2000 0 0 {name=l229 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 2000 0 0 {name=RD2P11 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 1970 0 1 {name=l230 lab=rd2p_10}
+C {lab_pin.sym} 760 2030 0 1 {name=l231 lab=rd2p_11}
+C {lab_pin.sym} 740 2000 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 2000 0 0 {name=RD2P12 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 1970 0 1 {name=l233 lab=rd2p_11}
+C {lab_pin.sym} 820 2030 0 1 {name=l234 lab=rd2p_12}
+C {lab_pin.sym} 800 2000 0 0 {name=l235 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 2000 0 0 {name=RD2P13 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1970 0 1 {name=l236 lab=rd2p_12}
+C {lab_pin.sym} 880 2030 0 1 {name=l237 lab=rd2p_13}
+C {lab_pin.sym} 860 2000 0 0 {name=l238 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 2000 0 0 {name=RD2P14 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 1970 0 1 {name=l239 lab=rd2p_13}
+C {lab_pin.sym} 940 2030 0 1 {name=l240 lab=rd2p_14}
+C {lab_pin.sym} 920 2000 0 0 {name=l241 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2000 0 0 {name=RD2P15 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1970 0 1 {name=l242 lab=rd2p_14}
+C {lab_pin.sym} 1000 2030 0 1 {name=l243 lab=rd2p_15}
+C {lab_pin.sym} 980 2000 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 2000 0 0 {name=RD2P16 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 1970 0 1 {name=l245 lab=rd2p_15}
+C {lab_pin.sym} 1060 2030 0 1 {name=l246 lab=rd2p_16}
+C {lab_pin.sym} 1040 2000 0 0 {name=l247 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 2000 0 0 {name=RD2P17 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 1970 0 1 {name=l248 lab=rd2p_16}
+C {lab_pin.sym} 1120 2030 0 1 {name=l249 lab=rd2p_17}
+C {lab_pin.sym} 1100 2000 0 0 {name=l250 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 2000 0 0 {name=RD2P18 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1180 1970 0 1 {name=l251 lab=rd2p_17}
+C {lab_pin.sym} 1180 2030 0 1 {name=l252 lab=rd2p_18}
+C {lab_pin.sym} 1160 2000 0 0 {name=l253 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 2000 0 0 {name=RD2P19 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1240 1970 0 1 {name=l254 lab=rd2p_18}
+C {lab_pin.sym} 1240 2030 0 1 {name=l255 lab=rd2p_19}
+C {lab_pin.sym} 1220 2000 0 0 {name=l256 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 2000 0 0 {name=RD2P20 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1970 0 1 {name=l257 lab=rd2p_19}
+C {lab_pin.sym} 1300 2030 0 1 {name=l258 lab=rd2p_20}
+C {lab_pin.sym} 1280 2000 0 0 {name=l259 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2000 0 0 {name=RD2P21 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 1970 0 1 {name=l260 lab=rd2p_20}
+C {lab_pin.sym} 1360 2030 0 1 {name=l261 lab=rd2p_21}
+C {lab_pin.sym} 1340 2000 0 0 {name=l262 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1420 2000 0 0 {name=RD2P22 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1420 1970 0 1 {name=l263 lab=rd2p_21}
+C {lab_pin.sym} 1420 2030 0 1 {name=l264 lab=rd2p_22}
+C {lab_pin.sym} 1400 2000 0 0 {name=l265 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1480 2000 0 0 {name=RD2P23 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 1970 0 1 {name=l266 lab=rd2p_22}
+C {lab_pin.sym} 1480 2030 0 1 {name=l267 lab=rd2p_23}
+C {lab_pin.sym} 1460 2000 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1540 2000 0 0 {name=RD2P24 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1540 1970 0 1 {name=l269 lab=rd2p_23}
+C {lab_pin.sym} 1540 2030 0 1 {name=l270 lab=rd2p_24}
+C {lab_pin.sym} 1520 2000 0 0 {name=l271 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 2000 0 0 {name=RD2P25 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1970 0 1 {name=l272 lab=rd2p_24}
+C {lab_pin.sym} 1600 2030 0 1 {name=l273 lab=XP}
+C {lab_pin.sym} 1580 2000 0 0 {name=l274 lab=VSS}
+T {684 kOhm, RC line limit: 25 units of 26.54 um in series, as drawn,
+684.1 kOhm at tt with their heads (686.85 um as one device).} 160 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 2250 0 0 {name=RD2N1 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 2220 0 1 {name=l275 lab=D2N}
+C {lab_pin.sym} 160 2280 0 1 {name=l276 lab=rd2n_1}
+C {lab_pin.sym} 140 2250 0 0 {name=l277 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 2250 0 0 {name=RD2N2 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 220 2220 0 1 {name=l278 lab=rd2n_1}
+C {lab_pin.sym} 220 2280 0 1 {name=l279 lab=rd2n_2}
+C {lab_pin.sym} 200 2250 0 0 {name=l280 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 280 2250 0 0 {name=RD2N3 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 280 2220 0 1 {name=l281 lab=rd2n_2}
+C {lab_pin.sym} 280 2280 0 1 {name=l282 lab=rd2n_3}
+C {lab_pin.sym} 260 2250 0 0 {name=l283 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 2250 0 0 {name=RD2N4 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 2220 0 1 {name=l284 lab=rd2n_3}
+C {lab_pin.sym} 340 2280 0 1 {name=l285 lab=rd2n_4}
+C {lab_pin.sym} 320 2250 0 0 {name=l286 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2250 0 0 {name=RD2N5 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2220 0 1 {name=l287 lab=rd2n_4}
+C {lab_pin.sym} 400 2280 0 1 {name=l288 lab=rd2n_5}
+C {lab_pin.sym} 380 2250 0 0 {name=l289 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 2250 0 0 {name=RD2N6 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 2220 0 1 {name=l290 lab=rd2n_5}
+C {lab_pin.sym} 460 2280 0 1 {name=l291 lab=rd2n_6}
+C {lab_pin.sym} 440 2250 0 0 {name=l292 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 2250 0 0 {name=RD2N7 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2220 0 1 {name=l293 lab=rd2n_6}
+C {lab_pin.sym} 520 2280 0 1 {name=l294 lab=rd2n_7}
+C {lab_pin.sym} 500 2250 0 0 {name=l295 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 2250 0 0 {name=RD2N8 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 2220 0 1 {name=l296 lab=rd2n_7}
+C {lab_pin.sym} 580 2280 0 1 {name=l297 lab=rd2n_8}
+C {lab_pin.sym} 560 2250 0 0 {name=l298 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 2250 0 0 {name=RD2N9 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 2220 0 1 {name=l299 lab=rd2n_8}
+C {lab_pin.sym} 640 2280 0 1 {name=l300 lab=rd2n_9}
+C {lab_pin.sym} 620 2250 0 0 {name=l301 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2250 0 0 {name=RD2N10 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 2220 0 1 {name=l302 lab=rd2n_9}
+C {lab_pin.sym} 700 2280 0 1 {name=l303 lab=rd2n_10}
+C {lab_pin.sym} 680 2250 0 0 {name=l304 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 2250 0 0 {name=RD2N11 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 2220 0 1 {name=l305 lab=rd2n_10}
+C {lab_pin.sym} 760 2280 0 1 {name=l306 lab=rd2n_11}
+C {lab_pin.sym} 740 2250 0 0 {name=l307 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 2250 0 0 {name=RD2N12 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2220 0 1 {name=l308 lab=rd2n_11}
+C {lab_pin.sym} 820 2280 0 1 {name=l309 lab=rd2n_12}
+C {lab_pin.sym} 800 2250 0 0 {name=l310 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 2250 0 0 {name=RD2N13 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 2220 0 1 {name=l311 lab=rd2n_12}
+C {lab_pin.sym} 880 2280 0 1 {name=l312 lab=rd2n_13}
+C {lab_pin.sym} 860 2250 0 0 {name=l313 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 2250 0 0 {name=RD2N14 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 2220 0 1 {name=l314 lab=rd2n_13}
+C {lab_pin.sym} 940 2280 0 1 {name=l315 lab=rd2n_14}
+C {lab_pin.sym} 920 2250 0 0 {name=l316 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2250 0 0 {name=RD2N15 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 2220 0 1 {name=l317 lab=rd2n_14}
+C {lab_pin.sym} 1000 2280 0 1 {name=l318 lab=rd2n_15}
+C {lab_pin.sym} 980 2250 0 0 {name=l319 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 2250 0 0 {name=RD2N16 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 2220 0 1 {name=l320 lab=rd2n_15}
+C {lab_pin.sym} 1060 2280 0 1 {name=l321 lab=rd2n_16}
+C {lab_pin.sym} 1040 2250 0 0 {name=l322 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 2250 0 0 {name=RD2N17 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 2220 0 1 {name=l323 lab=rd2n_16}
+C {lab_pin.sym} 1120 2280 0 1 {name=l324 lab=rd2n_17}
+C {lab_pin.sym} 1100 2250 0 0 {name=l325 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 2250 0 0 {name=RD2N18 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1180 2220 0 1 {name=l326 lab=rd2n_17}
+C {lab_pin.sym} 1180 2280 0 1 {name=l327 lab=rd2n_18}
+C {lab_pin.sym} 1160 2250 0 0 {name=l328 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 2250 0 0 {name=RD2N19 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1240 2220 0 1 {name=l329 lab=rd2n_18}
+C {lab_pin.sym} 1240 2280 0 1 {name=l330 lab=rd2n_19}
+C {lab_pin.sym} 1220 2250 0 0 {name=l331 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 2250 0 0 {name=RD2N20 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 2220 0 1 {name=l332 lab=rd2n_19}
+C {lab_pin.sym} 1300 2280 0 1 {name=l333 lab=rd2n_20}
+C {lab_pin.sym} 1280 2250 0 0 {name=l334 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2250 0 0 {name=RD2N21 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 2220 0 1 {name=l335 lab=rd2n_20}
+C {lab_pin.sym} 1360 2280 0 1 {name=l336 lab=rd2n_21}
+C {lab_pin.sym} 1340 2250 0 0 {name=l337 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1420 2250 0 0 {name=RD2N22 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1420 2220 0 1 {name=l338 lab=rd2n_21}
+C {lab_pin.sym} 1420 2280 0 1 {name=l339 lab=rd2n_22}
+C {lab_pin.sym} 1400 2250 0 0 {name=l340 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1480 2250 0 0 {name=RD2N23 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 2220 0 1 {name=l341 lab=rd2n_22}
+C {lab_pin.sym} 1480 2280 0 1 {name=l342 lab=rd2n_23}
+C {lab_pin.sym} 1460 2250 0 0 {name=l343 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1540 2250 0 0 {name=RD2N24 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1540 2220 0 1 {name=l344 lab=rd2n_23}
+C {lab_pin.sym} 1540 2280 0 1 {name=l345 lab=rd2n_24}
+C {lab_pin.sym} 1520 2250 0 0 {name=l346 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 2250 0 0 {name=RD2N25 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2220 0 1 {name=l347 lab=rd2n_24}
+C {lab_pin.sym} 1600 2280 0 1 {name=l348 lab=XN}
+C {lab_pin.sym} 1580 2250 0 0 {name=l349 lab=VSS}
+T {684 kOhm, RC line limit: 25 units of 26.54 um in series, as drawn,
+684.1 kOhm at tt with their heads (686.85 um as one device).} 160 2310 0 0 0.2 0.2 {}
