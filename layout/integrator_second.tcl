@@ -265,6 +265,7 @@ foreach net {INP INN D2P D2N} {
 
 # dummies down to the VSS rail
 vline metal1 $rin_x0 $vss_y $rin_y 0.25
+vline metal1 $rs_x0 $vss_y $rs_y 0.25
 vline metal1 $rin_last $vss_y $rin_y 0.25
 
 # ------------------------------------------------------------------------------
@@ -397,11 +398,12 @@ m4_to right CMS [expr {$cs_last + 0.2}] [expr {$cs_y + 3.4}]
 # other ends (MIDP, MIDN) and the bottom plates (OUTP, OUTN) go west to the
 # trunks on lines under the capacitors.
 
-set cc_step 24.86
+set cc_size 21
+set cc_step [expr {$cc_size + 3.86}]
 set cc_x0   [expr {$rz_x0 + 3 * $rpitch + 14.0}]
-set cc_y    [expr {$cs_y + 3.6 + 0.2 + 6.0 + 10.7}]
-set cc_bottom [expr {$cc_y - 10.5}]
-set cc_top    [expr {$cc_y + 9.5}]
+set cc_y    [expr {$cs_y + 3.6 + 0.2 + 6.0 + $cc_size / 2.0 + 0.2}]
+set cc_bottom [expr {$cc_y - $cc_size / 2.0}]
+set cc_top    [expr {$cc_y + $cc_size / 2.0 - 1.0}]
 set outp_y  [expr {$cc_bottom - 1.8}]
 set outn_y  [expr {$cc_bottom - 2.8}]
 set midp_y  [expr {$cc_bottom - 3.8}]
@@ -410,7 +412,7 @@ set compn_y [expr {$cc_top + 1.8}]
 set compp_y [expr {$cc_top + 3.6}]
 
 set rc_length 5
-set rc_x0 [expr {$cc_x0 + $cc_step + 11.43 + 2.0}]
+set rc_x0 [expr {$cc_x0 + $cc_step + $cc_size / 2.0 + 2.93}]
 set rc_y  $cc_y
 set rcp [expr {$rc_x0 + $rpitch}]
 set rcn [expr {$rc_x0 + 2 * $rpitch}]
@@ -420,9 +422,9 @@ set rc_bottom [expr {$rc_y - $rc_length / 2.0 - 1.0}]
 foreach {name x bottom_y bottom top_y top rx} [list \
         CCP $cc_x0 $outp_y OUTP $compp_y COMPP $rcp \
         CCN [expr {$cc_x0 + $cc_step}] $outn_y OUTN $compn_y COMPN $rcn] {
-    place $name sky130::sky130_fd_pr__cap_mim_m3_1 {w 21 l 21} $x $cc_y
+    place $name sky130::sky130_fd_pr__cap_mim_m3_1 [list w $cc_size l $cc_size] $x $cc_y
     set plate [expr {$x - 0.73}]
-    set strip [expr {$x + 11.17}]
+    set strip [expr {$x + $cc_size / 2.0 + 0.67}]
     vline metal4 $strip [expr {$bottom_y - 0.2}] $cc_bottom 0.48
     m4_to right $bottom [expr {$strip + 0.24}] $bottom_y
     vline metal4 $plate [expr {$cc_top - 0.5}] [expr {$top_y + 0.2}] 1.0
