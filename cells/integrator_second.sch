@@ -35,7 +35,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RZP L=61.83 model=res_hig
 C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=XP}
 C {lab_pin.sym} 1000 30 0 1 {name=l14 lab=ZP}
 C {lab_pin.sym} 980 0 0 0 {name=l15 lab=VSS}
-T {62.5 kOhm, sets K0} 940 60 0 0 0.2 0.2 {}
+T {62.5 kOhm, sets K0. One unit, as drawn, because the
+model's amplifier bench needs one device from XP to ZP.} 940 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RZN L=61.83 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l16 lab=XN}
 C {lab_pin.sym} 1200 30 0 1 {name=l17 lab=ZN}
