@@ -125,7 +125,6 @@ proc fill_ends {bands y0} {
 }
 fill_ends $nbands $vss_y
 fill_ends $pbands $pbottom
-puts "STACK ntaps $ntaps ptaps $ptaps"
 
 # sources onto the ring sides
 foreach net {VSS VDD} {
@@ -232,6 +231,9 @@ proc chain_row {name l x0 y pattern chains levels} {
 # RIN holds R21P, R21N, RD2P and RD2N as A to D, 13 and 25 units of 26.54 um,
 # mirrored about its centre around the odd units CABD. RS, right-aligned under
 # it, holds RSP and RSN as E and F, twenty 21.5 um units each.
+#
+# Keep unit lengths on the 10 nm grid. At 26.535 um the link levels fell on
+# 2.5 nm, the via1 squares rounded below the cut size and Magic wrote no cuts.
 set unit_length 26.54
 set rin_half    [string repeat CADCBD 6]
 set rin_pattern "${rin_half}CABD[string reverse $rin_half]"
