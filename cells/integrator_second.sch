@@ -20,17 +20,6 @@ C {iopin.sym} -400 -40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p10 lab=VSS}
 
 T {-- Integrator passives -------------------------------------------------} 100 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=R21P L=345.02 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=INP}
-C {lab_pin.sym} 200 30 0 1 {name=l2 lab=XP}
-C {lab_pin.sym} 180 0 0 0 {name=l3 lab=VSS}
-T {356 kOhm, from k21. Drawn as 13 units of 26.54 um in series,
-355.7 kOhm at tt with their heads. One device here, because
-make netlist reads the next stage load from a single R21.} 140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=R21N L=345.02 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=INN}
-C {lab_pin.sym} 400 30 0 1 {name=l5 lab=XN}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RZP L=61.83 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=XP}
 C {lab_pin.sym} 1000 30 0 1 {name=l14 lab=ZP}
@@ -452,3 +441,110 @@ C {lab_pin.sym} 1600 2280 0 1 {name=l348 lab=XN}
 C {lab_pin.sym} 1580 2250 0 0 {name=l349 lab=VSS}
 T {684 kOhm, RC line limit: 25 units of 26.54 um in series, as drawn,
 684.1 kOhm at tt with their heads (686.85 um as one device).} 160 2310 0 0 0.2 0.2 {}
+
+T {-- R21 chains ----------------------------------------------------------} 100 2250 0 0 0.3 0.3 {}
+T {356 kOhm, from k21: 13 units of 26.54 um, 355.8 kOhm at tt with their heads} 100 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 2400 0 0 {name=R21P1 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 2370 0 1 {name=lr300 lab=INP}
+C {lab_pin.sym} 160 2430 0 1 {name=lr301 lab=r21p_1}
+C {lab_pin.sym} 140 2400 0 0 {name=lr302 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 2400 0 0 {name=R21P2 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 220 2370 0 1 {name=lr303 lab=r21p_1}
+C {lab_pin.sym} 220 2430 0 1 {name=lr304 lab=r21p_2}
+C {lab_pin.sym} 200 2400 0 0 {name=lr305 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 280 2400 0 0 {name=R21P3 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 280 2370 0 1 {name=lr306 lab=r21p_2}
+C {lab_pin.sym} 280 2430 0 1 {name=lr307 lab=r21p_3}
+C {lab_pin.sym} 260 2400 0 0 {name=lr308 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 2400 0 0 {name=R21P4 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 2370 0 1 {name=lr309 lab=r21p_3}
+C {lab_pin.sym} 340 2430 0 1 {name=lr310 lab=r21p_4}
+C {lab_pin.sym} 320 2400 0 0 {name=lr311 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2400 0 0 {name=R21P5 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2370 0 1 {name=lr312 lab=r21p_4}
+C {lab_pin.sym} 400 2430 0 1 {name=lr313 lab=r21p_5}
+C {lab_pin.sym} 380 2400 0 0 {name=lr314 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 2400 0 0 {name=R21P6 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 2370 0 1 {name=lr315 lab=r21p_5}
+C {lab_pin.sym} 460 2430 0 1 {name=lr316 lab=r21p_6}
+C {lab_pin.sym} 440 2400 0 0 {name=lr317 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 2400 0 0 {name=R21P7 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2370 0 1 {name=lr318 lab=r21p_6}
+C {lab_pin.sym} 520 2430 0 1 {name=lr319 lab=r21p_7}
+C {lab_pin.sym} 500 2400 0 0 {name=lr320 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 2400 0 0 {name=R21P8 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 2370 0 1 {name=lr321 lab=r21p_7}
+C {lab_pin.sym} 580 2430 0 1 {name=lr322 lab=r21p_8}
+C {lab_pin.sym} 560 2400 0 0 {name=lr323 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 2400 0 0 {name=R21P9 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 2370 0 1 {name=lr324 lab=r21p_8}
+C {lab_pin.sym} 640 2430 0 1 {name=lr325 lab=r21p_9}
+C {lab_pin.sym} 620 2400 0 0 {name=lr326 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2400 0 0 {name=R21P10 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 2370 0 1 {name=lr327 lab=r21p_9}
+C {lab_pin.sym} 700 2430 0 1 {name=lr328 lab=r21p_10}
+C {lab_pin.sym} 680 2400 0 0 {name=lr329 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 2400 0 0 {name=R21P11 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 2370 0 1 {name=lr330 lab=r21p_10}
+C {lab_pin.sym} 760 2430 0 1 {name=lr331 lab=r21p_11}
+C {lab_pin.sym} 740 2400 0 0 {name=lr332 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 2400 0 0 {name=R21P12 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2370 0 1 {name=lr333 lab=r21p_11}
+C {lab_pin.sym} 820 2430 0 1 {name=lr334 lab=r21p_12}
+C {lab_pin.sym} 800 2400 0 0 {name=lr335 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 2400 0 0 {name=R21P13 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 2370 0 1 {name=lr336 lab=r21p_12}
+C {lab_pin.sym} 880 2430 0 1 {name=lr337 lab=XP}
+C {lab_pin.sym} 860 2400 0 0 {name=lr338 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 2600 0 0 {name=R21N1 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 2570 0 1 {name=lr339 lab=INN}
+C {lab_pin.sym} 160 2630 0 1 {name=lr340 lab=r21n_1}
+C {lab_pin.sym} 140 2600 0 0 {name=lr341 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 2600 0 0 {name=R21N2 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 220 2570 0 1 {name=lr342 lab=r21n_1}
+C {lab_pin.sym} 220 2630 0 1 {name=lr343 lab=r21n_2}
+C {lab_pin.sym} 200 2600 0 0 {name=lr344 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 280 2600 0 0 {name=R21N3 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 280 2570 0 1 {name=lr345 lab=r21n_2}
+C {lab_pin.sym} 280 2630 0 1 {name=lr346 lab=r21n_3}
+C {lab_pin.sym} 260 2600 0 0 {name=lr347 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 2600 0 0 {name=R21N4 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 2570 0 1 {name=lr348 lab=r21n_3}
+C {lab_pin.sym} 340 2630 0 1 {name=lr349 lab=r21n_4}
+C {lab_pin.sym} 320 2600 0 0 {name=lr350 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2600 0 0 {name=R21N5 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2570 0 1 {name=lr351 lab=r21n_4}
+C {lab_pin.sym} 400 2630 0 1 {name=lr352 lab=r21n_5}
+C {lab_pin.sym} 380 2600 0 0 {name=lr353 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 2600 0 0 {name=R21N6 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 2570 0 1 {name=lr354 lab=r21n_5}
+C {lab_pin.sym} 460 2630 0 1 {name=lr355 lab=r21n_6}
+C {lab_pin.sym} 440 2600 0 0 {name=lr356 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 2600 0 0 {name=R21N7 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2570 0 1 {name=lr357 lab=r21n_6}
+C {lab_pin.sym} 520 2630 0 1 {name=lr358 lab=r21n_7}
+C {lab_pin.sym} 500 2600 0 0 {name=lr359 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 2600 0 0 {name=R21N8 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 2570 0 1 {name=lr360 lab=r21n_7}
+C {lab_pin.sym} 580 2630 0 1 {name=lr361 lab=r21n_8}
+C {lab_pin.sym} 560 2600 0 0 {name=lr362 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 2600 0 0 {name=R21N9 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 2570 0 1 {name=lr363 lab=r21n_8}
+C {lab_pin.sym} 640 2630 0 1 {name=lr364 lab=r21n_9}
+C {lab_pin.sym} 620 2600 0 0 {name=lr365 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2600 0 0 {name=R21N10 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 2570 0 1 {name=lr366 lab=r21n_9}
+C {lab_pin.sym} 700 2630 0 1 {name=lr367 lab=r21n_10}
+C {lab_pin.sym} 680 2600 0 0 {name=lr368 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 2600 0 0 {name=R21N11 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 2570 0 1 {name=lr369 lab=r21n_10}
+C {lab_pin.sym} 760 2630 0 1 {name=lr370 lab=r21n_11}
+C {lab_pin.sym} 740 2600 0 0 {name=lr371 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 2600 0 0 {name=R21N12 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2570 0 1 {name=lr372 lab=r21n_11}
+C {lab_pin.sym} 820 2630 0 1 {name=lr373 lab=r21n_12}
+C {lab_pin.sym} 800 2600 0 0 {name=lr374 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 2600 0 0 {name=R21N13 L=26.54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 2570 0 1 {name=lr375 lab=r21n_12}
+C {lab_pin.sym} 880 2630 0 1 {name=lr376 lab=XN}
+C {lab_pin.sym} 860 2600 0 0 {name=lr377 lab=VSS}

@@ -67,12 +67,12 @@ cdout dout 0 50f
 
 # With the clock held high the plain DC solution is the latch's balanced
 # point, which no conversion holds, and a nodeset alone was ignored once the
-# solver fell back to gmin stepping. Two 1 Mohm resistors tip the latch to the
+# solver fell back to gmin stepping. Two 1 kohm resistors tip the latch to the
 # decision that a positive input makes. Decided, both sit across zero volts and
 # carry no current. The run is refused unless that decision holds.
 DECIDED = """.nodeset v(xload.op)={vdd} v(xload.om)=0
-rtipp xload.op vdd 1meg
-rtipm xload.om 0 1meg"""
+rtipp xload.op vdd 1k
+rtipm xload.om 0 1k"""
 DECIDED_VOLTS = 1.0
 
 # The DC servo moves the two input sources apart by the differential output,

@@ -65,7 +65,7 @@ def test_comparator_clock_and_latch_in_the_decks():
     text = second_fixture(evaluating)
     assert "xload outp outn vdd vdd q qb dout vdd 0 comparator" in text
     assert ".nodeset v(xload.op)={vdd} v(xload.om)=0" in text
-    assert "rtipp xload.op vdd 1meg" in text and "rtipm xload.om 0 1meg" in text
+    assert "rtipp xload.op vdd 1k" in text and "rtipm xload.om 0 1k" in text
     deck = stability.deck(stability.STAGES["second"], "h.spice", "c.spice", text, [("v(xdut.tail)", "0")],
                           0.39, "run", evaluating=True)
     assert "let latch = v(xload.op) - v(xload.om)" in deck
