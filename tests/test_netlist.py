@@ -150,7 +150,11 @@ def test_next_stage_of_the_schematic():
     from pathlib import Path
 
     path = Path(__file__).resolve().parent.parent / "build" / "netlist" / "integrator_second.spice"
-    assert sum(netlist.r21_units(path.read_text())) == pytest.approx(356.44, rel=0.01)
+    from telemetry import kit
+
+    # the sized 355.6 kohm, with every unit's heads
+    ohms = sum(kit.resistance(0.35, length) for length in netlist.r21_units(path.read_text()))
+    assert ohms == pytest.approx(355.6e3, rel=0.005)
 
 
 def test_next_stage_command_fails_on_a_missing_file(tmp_path, capsys):
