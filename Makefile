@@ -94,7 +94,7 @@ model-validation: all
 	$(PYTHON) -m telemetry.validation build/tone build/validation doc/model_validation.rst
 
 CROSSINGS    := ss_cold_lowrc,ff_hot_lowv,ff_hot_lowv_highrc
-DUTY_CORNERS := ff_cold,ff_hot,ss_cold_lowrc
+DUTY_CORNERS := ff_cold,ff_hot,ss_cold_lowrc,ss_hot
 CROSSING_RUN := signoff sim benches/long.toml noise_first stability_first stability_second modulator_dc \
                 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 DUTY_RUN     := signoff sim benches/long.toml model_duty45 model_duty55 \

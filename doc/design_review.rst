@@ -275,3 +275,179 @@ and their state are listed below.
      - Row transition_charge (project's own) at every corner; the tone runs
        of ``doc/tone_runs.rst``, where SFDR went from 75.3 dB to
        88.7 dB at ss_cold and from 80.1 dB to 84.5 dB at tt.
+
+4. Review of the signed-off design and of the plan beyond it
+-------------------------------------------------------------
+
+Once every row was met, the design was read again, and the plan for drawing
+the rest of the core and for the macro was worked through with concrete
+cases. Findings W1 to W10 concern the built design, P1 to P9 the plan. The
+table gives each with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The 320-period transistor run sat close to its 20-minute time-out when
+       the machine was shared, because the 0.5 ns print step of ``.tran`` also
+       capped the simulator's internal step over the whole 62.9 us.
+     - serious
+     - modulator_dc and modulator_wake print at 5 ns. The tone runs keep
+       0.5 ns, where a coarse step cost 6.5 dB of SNDR. Every bench's time-out
+       is at least twice its CPU time measured on a busy machine.
+     - ``make deck-step`` (``doc/deck_step.rst``): the stream, both integrator
+       peaks, the mean and the power at 5 ns beside 0.5 ns at every corner and
+       mismatch sample; the CPU-time table of the README.
+   * - W2
+     - Quoted model figures came from an older commit, and the model's SFDR
+       moved by 1.4 dB with the OTA transfer's sweep step alone.
+     - serious
+     - The results tables of the README and the datasheet are written by
+       ``python3 -m telemetry.results`` from a sign-off run's values, naming
+       its commit. The OTA tables are monotone cubics through the measured
+       points, not straight lines.
+     - ``tests/test_results.py``; ``tests/test_model.py`` runs one synthetic
+       OTA tabulated every 30 mV and every 10 mV, whose SNDR and SFDR agree
+       within 0.3 dB (straight-line tables moved SFDR by 4.5 dB there).
+   * - W3
+     - The model-agreement row saw the DC gain only. Delay, RC and transition
+       errors all keep the means at +-0.4 V within 0.008.
+     - moderate
+     - model_agreement also prints the first integrator's output 32 periods
+       after the common start, model against transistors.
+     - ``tests/test_agreement.py`` (a tenth of a period more delay, or 20 ps
+       of transition charge, moves that state); the figure state_error_mv of
+       model_agreement.
+   * - W4
+     - The model's resistors were linear, while the kit's reference model of
+       res_high_po carries body voltage coefficients.
+     - moderate
+     - ``telemetry/kit.py`` reads vc1, vc2 and vc3 of the body from the kit's
+       reference model, and every resistor line of the model takes them on
+       its unit's share of the voltage across it, with the unit counts read
+       from the simulated netlist. modulator_model prints the harmonics of
+       the measured passives with ideal active blocks, with and without them.
+       The heads' own coefficients are left out.
+     - modulator_model (resistor_hd2_dbc, resistor_hd3_dbc, linear_hd3_dbc);
+       ``tests/test_model.py``.
+   * - W5
+     - At overload the model's Miller nodes integrated without bound (56 V and
+       456 V at +3 dBFS).
+     - moderate
+     - The Miller nodes stop at the ends of the measured output range, and the
+       model stops with an error once a virtual ground leaves its measured
+       table.
+     - ``tests/test_model.py`` at +3 dBFS, with a wide table (outputs held at
+       the range) and a narrow one (the error).
+   * - W6
+     - The drawn first integrator's RC lies 6.8 % above the sizing, 1.406 of
+       the design value at ss_hot, outside the 0.72 to 1.37 that the loop was
+       swept over.
+     - moderate
+     - The design in use is simulated over the spread extended to 1.41
+       (``make sweep-extracted``), where its worst SQNR stays 75.5 dB at the
+       fast end. The second integrator's resistors are drawn as unit chains
+       in the schematic too, so their heads are simulated. The sizing code
+       does not count heads and fringe yet, and the model's duty crossings at
+       ss_hot on the extraction are not run; both stand in
+       ``signoff/pending``.
+     - ``doc/loop_extracted.rst``.
+   * - W7
+     - Stale or untrue statements: design currents that were never measured,
+       the S2 row, the layout text on MLC1 and MLC2, a size label and two
+       devices without a reason, run times given twice.
+     - moderate
+     - The datasheet quotes only the measured total power; S2, the layout
+       text and the labels are corrected. Run times are given once, in the
+       README's CPU-time table.
+     - Reading of the README, the datasheet and the schematics.
+   * - W8
+     - ``spectrum.analyse`` took a tone above the band, the validation reader
+       kept the last of a repeated figure, and five tests skipped when
+       ngspice was missing.
+     - moderate
+     - Each case is refused.
+     - ``tests/test_spectrum.py`` (bins 253 and 300 refused, 252 taken),
+       ``tests/test_validation.py`` (a repeated figure), the ngspice fixture
+       of ``tests/conftest.py``.
+   * - W9
+     - A third-party wheel was committed.
+     - minor
+     - Removed, and wheels are ignored.
+     - ``.gitignore``.
+   * - W10
+     - The validation's harmonics sit at the record's floor.
+     - minor
+     - Not done: the ideal loop's figures on the same record need the model
+       validation to be run again beside the 2.5 CPU-hour tone runs. It
+       stands in ``signoff/pending``.
+     - None yet.
+   * - P1
+     - CI could not hold the drawn core as first planned.
+     - serious
+     - The 320-period runs print at 5 ns, the wake-up runs at tt only and
+       the idle current at tt and ff_hot. The CPU time of CI beside the
+       signed-off commit's is in the README.
+     - The clean-clone CI runs recorded in the README.
+   * - P2
+     - Drawing integrator_second would hide both circuit faults, which
+       patched its schematic only.
+     - serious
+     - Each fault patches the schematic and the layout script together (Rz
+       units ten times too long, Miller capacitors at the C2 unit), so LVS
+       still matches, and is built with ``make netlist layout``.
+     - The faults of ``signoff/modulator.toml``.
+   * - P3
+     - The macro would fail LVS on the top level's estimated wire loads.
+     - serious
+     - Not done yet: the macro is not drawn, and the wire loads of
+       ``spice/modulator.spice`` stay until then.
+     - None yet.
+   * - P4
+     - Power-down changed three leaves that would already be drawn, and no
+       setting of Q and QB opened all four DAC switches.
+     - moderate
+     - EN entered the bias, comparator and DAC schematics before they were
+       drawn, the DAC with four gated drive nets (QN, QBN, QP, QBP). The
+       transition row was run on the new schematics first (2.88 ps at tt).
+     - Rows idle_current, idle_current_hot and wake_cycles of
+       ``signoff/modulator.toml``.
+   * - P5
+     - Benches took the first unit of a resistor chain as the whole resistor.
+     - moderate
+     - ``telemetry/netlist.py`` follows the chain of units between two nets;
+       the next-stage R21 and the second DAC's Rd2 loads are written as the
+       chains themselves.
+     - ``tests/test_netlist.py`` on a flat netlist with a three-unit chain
+       listed out of order.
+   * - P6
+     - DAC levels and bias currents cannot be moved by a layout slip that
+       LVS passes.
+     - moderate
+     - Each leaf's own row is one that wiring capacitance moves: the
+       comparator's Q and QB edge difference, the DAC's rise-minus-fall
+       delay under its Rd loads, the bias outputs' settling after EN rises.
+     - ``signoff/comparator.toml``, ``signoff/feedback_dac.toml``,
+       ``signoff/bias.toml``.
+   * - P7
+     - A window mean does not bound the wake-up time.
+     - minor
+     - The wake-up is printed as a cycle count. The decimator's first clean
+       word comes 448 periods after EN rises.
+     - modulator_wake; the datasheet's power-down section.
+   * - P8
+     - The macro area was underestimated.
+     - minor
+     - The plan gives about 85,000 um².
+     - The plan.
+   * - P9
+     - The third-order loop cannot reuse integrator_first.
+     - minor
+     - The OTAs are reused and the first integrator is redrawn.
+     - The plan.
