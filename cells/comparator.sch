@@ -613,46 +613,6 @@ C {lab_pin.sym} 6120 800 0 1 {name=lMO9b lab=VSS}
 T {dummy, loads SA as MO5, MO6 load SAB} 6040 850 0 0 0.2 0.2 {}
 
 T {----------------------------
- Wire loads
-----------------------------} 40 880 0 0 0.3 0.3 {}
-C {capa.sym} 100 1000 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 100 970 0 0 {name=lCW1p lab=CK}
-C {lab_pin.sym} 100 1030 0 0 {name=lCW1m lab=VSS}
-T {wire} 120 1040 0 0 0.2 0.2 {}
-C {capa.sym} 300 1000 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 300 970 0 0 {name=lCW2p lab=CKB}
-C {lab_pin.sym} 300 1030 0 0 {name=lCW2m lab=VSS}
-T {wire} 320 1040 0 0 0.2 0.2 {}
-C {capa.sym} 500 1000 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 500 970 0 0 {name=lCW3p lab=OP}
-C {lab_pin.sym} 500 1030 0 0 {name=lCW3m lab=VSS}
-T {wire} 520 1040 0 0 0.2 0.2 {}
-C {capa.sym} 700 1000 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 700 970 0 0 {name=lCW4p lab=OM}
-C {lab_pin.sym} 700 1030 0 0 {name=lCW4m lab=VSS}
-T {wire} 720 1040 0 0 0.2 0.2 {}
-C {capa.sym} 900 1000 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 900 970 0 0 {name=lCW5p lab=SQ}
-C {lab_pin.sym} 900 1030 0 0 {name=lCW5m lab=VSS}
-T {wire} 920 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1000 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 1100 970 0 0 {name=lCW6p lab=SQB}
-C {lab_pin.sym} 1100 1030 0 0 {name=lCW6m lab=VSS}
-T {wire} 1120 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1000 0 0 {name=CW7 m=1 value=10f}
-C {lab_pin.sym} 1300 970 0 0 {name=lCW7p lab=Q}
-C {lab_pin.sym} 1300 1030 0 0 {name=lCW7m lab=VSS}
-T {wire} 1320 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1000 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 1500 970 0 0 {name=lCW8p lab=QB}
-C {lab_pin.sym} 1500 1030 0 0 {name=lCW8m lab=VSS}
-T {wire} 1520 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1700 1000 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 1700 970 0 0 {name=lCW9p lab=DOUT}
-C {lab_pin.sym} 1700 1030 0 0 {name=lCW9m lab=VSS}
-T {wire} 1720 1040 0 0 0.2 0.2 {}
-
-T {----------------------------
  Power-down gating
 ----------------------------} 40 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MC2E L=0.15 W=2 nf=1 mult=1
