@@ -46,6 +46,14 @@ proc device {kind name model w l x ybot} {
         [list w $w l $l nf 1 guard 0 topc 1 botc 0] $x [expr {$ybot - $low + $high / 2.0}]
 }
 
+# a slot may hold nets that never overlap, such as the two halves' stack nodes
+proc slot {slots net} {
+    for {set k 0} {$k < [llength $slots]} {incr k} {
+        if {$net in [lindex $slots $k]} { return $k }
+    }
+    return -1
+}
+
 proc band {kind y0 sdslots gslots devices} {
     global SUPPLY TRACK
     set supply $SUPPLY($kind)
@@ -81,7 +89,7 @@ proc band {kind y0 sdslots gslots devices} {
     }
 
     foreach net [array names sdx] {
-        set k [lsearch -exact $sdslots $net]
+        set k [slot $sdslots $net]
         if {$k < 0} { error "no track slot for $net at $y0" }
         set ty [expr {$y0 + 1.0 + 0.8 * $k}]
         foreach px $sdx($net) {
@@ -266,22 +274,22 @@ set clock_p [list \
 set gap 1.7
 set top [group n 0.0 [list \
     [list {P1 TAIL P2} {INP INN} $quad_a] \
-    [list {P1 TAIL P2} {INP INN} $quad_b] \
+    [list {P2 TAIL P1} {INN INP} $quad_b] \
     [list {P1 OM XM SM TAIL SP XP OP P2} {XM OM CK OP XP} $sa_n]]]
 set top [group p [expr {$top + $gap}] [list \
-    [list {P1 OM XM SM SP XP OP P2} {XM OM CK OP XP} $sa_p] \
+    [list {P2 OP XP SP SM XM OM P1} {XP OP CK OM XM} $sa_p] \
     [list {SQ SQB} {SM SQ SQB SP} $sr_p]]]
 set top [group n [expr {$top + $gap}] [list \
-    [list {SQ NS1 NS2 SQB} {SM SQ SQB SP} $sr_n] \
+    [list {SQB {NS1 NS2} SQ} {SP SQB SQ SM} $sr_n] \
     [list {SQ MA MAB MAF MAN SQB} {MA CK CKB MAN} $master_n]]]
 set top [group p [expr {$top + $gap}] [list \
-    [list {SQ MA MAB MAF MAN SQB} {MA CK CKB MAN} $master_p] \
+    [list {SQB MAN MAF MAB MA SQ} {MAN CKB CK MA} $master_p] \
     [list {MAB SA SAX SBX SAB MAF} {SA CK CKB SAB} $slave_p]]]
 set top [group n [expr {$top + $gap}] [list \
-    [list {MAB SA SAX SBX SAB MAF} {SA CK CKB SAB} $slave_n] \
-    [list {DXBN DXB Q DOUT QB DX DXN} {SA EN DX SAB} $out_n]]]
+    [list {MAF SAB SBX SAX SA MAB} {SAB CKB CK SA} $slave_n] \
+    [list {DOUT DXB Q {DXBN DXN} QB DX} {SA EN DX SAB} $out_n]]]
 set top [group p [expr {$top + $gap}] [list \
-    [list {DXB Q DOUT QB DX} {SA EN DX SAB} $out_p]]]
+    [list {DOUT DX QB Q DXB} {SAB EN DX SA} $out_p]]]
 
 # the clock buffer sits in its own rings, away from the input pair
 set top [group n [expr {$top + $gap}] [list [list {CKN CK CKB} {EN CLK CKB} $clock_n]]]
@@ -291,25 +299,35 @@ set top [group p [expr {$top + $gap}] [list [list {CK CKB} {EN CLK CKB} $clock_p
 # Trunks
 # ------------------------------------------------------------------------------
 #
-# Mirrored nets take the same place on either side. CK and CKB have a trunk on
-# both sides, so both halves see the same clock wiring.
+# Every net but the stack nodes has a trunk on both sides, so every track
+# spans the whole width. A pair takes two places, swapped on the right, and
+# the band above reverses a pair's track order, so each half of a pair sees
+# the same neighbours.
 
-set left_nets  {CK CKB P1 OM XM SM SQ MA MAB SA SAX Q DXB INP EN TAIL CLK}
-set right_nets {CK CKB P2 OP XP SP SQB MAN MAF SAB SBX QB DX INN DOUT}
+set nets {CK CKB {P1 P2} {OM OP} {XM XP} {SM SP} {SQ SQB} {MA MAN} {MAB MAF}
+          {SA SAB} {SAX SBX} {Q QB} {DXB DX} {INP INN} EN TAIL CLK DOUT}
 set k 0
-foreach net $left_nets {
-    trunk left $net [expr {-$ring - 1.5 - $k}]
-    incr k
+foreach entry $nets {
+    if {[llength $entry] == 1} {
+        trunk left $entry [expr {-$ring - 1.5 - $k}]
+        trunk right $entry [expr {$ring + 1.5 + $k}]
+        incr k
+    } else {
+        lassign $entry first second
+        trunk left $first [expr {-$ring - 1.5 - $k}]
+        trunk right $second [expr {$ring + 1.5 + $k}]
+        incr k
+        trunk left $second [expr {-$ring - 1.5 - $k}]
+        trunk right $first [expr {$ring + 1.5 + $k}]
+        incr k
+    }
 }
 set vss_x [expr {-$ring - 1.5 - $k - 0.3}]
-set k 0
-foreach net $right_nets {
-    trunk right $net [expr {$ring + 1.5 + $k}]
-    incr k
-}
 set vdd_x [expr {$ring + 1.5 + $k + 0.3}]
-foreach net $left_nets { tracks_to left $net }
-foreach net $right_nets { tracks_to right $net }
+foreach net [concat {*}$nets] {
+    tracks_to left $net
+    tracks_to right $net
+}
 
 # supplies: every tap strip out to a wide trunk on the outer edge
 foreach {net x edge} [list VSS $vss_x $left VDD $vdd_x $right] {
