@@ -97,3 +97,24 @@ Edge times moved by up to 60 ps at that tolerance, and the fitted term with
 them. The bench runs at reltol=1e-5, where 1e-6 and a shorter time step agree
 within 0.1 ps. It also settles for 24 periods, because at ss_cold the
 integrator's steps follow the decisions only after about 12.
+
+5. Drawn comparator decides wrongly at 1 mV
+-------------------------------------------
+
+On the first drawn layout the comparator_edges bench gave the same decision
+for +1 mV and -1 mV at tt (no Q or QB edge after the input changed sign). Each
+net had one metal3 trunk on its own side, and the track order in a band put
+P1 beside the tap and P2 beside the devices. The extraction gave P1 20.5 fF
+against P2 16.4 fF and OM 21.2 fF against OP 19.6 fF, mostly from the TAIL
+track running beside P1 to its single trunk. Trunks on both sides for every
+net, with each pair's track order reversed in the band above, brought P1 and P2
+to 38.4 fF and 35.9 fF, but the decision at 1 mV was still wrong. A copy of the
+tt deck with the input at 3 mV failed the same way and at 6 mV decided
+correctly, so the drawn StrongARM carries 3 to 6 mV of systematic offset.
+The full-width tracks also load every node about twice as much as the first
+layout (SA 72.6 fF, Q 28.4 fF), and at 6 mV the clock-to-Q delay was 1.75 ns
+and the Q and QB edges were 233 ps apart, against 0.53 ns and 37.7 ps on the
+schematic. The row is on the pending list. The fix is a layout in which the
+StrongARM and the latches are wired as true mirror images on shared track
+heights, with only the cross-coupled nets crossing the axis, and no track
+longer than its own half.
