@@ -55,7 +55,7 @@ proc slot {slots net} {
 }
 
 proc band {kind y0 sdslots gslots devices} {
-    global SUPPLY TRACK
+    global SUPPLY TRACK PARTNER ring
     set supply $SUPPLY($kind)
     set ybot [expr {$y0 + 1.9 + 0.8 * ([llength $sdslots] - 1)}]
     set wmax 0
@@ -88,12 +88,29 @@ proc band {kind y0 sdslots gslots devices} {
         }
     }
 
+    # shields: supply slots across the ring, tied to its sides
+    foreach slots [list $sdslots $gslots] base [list [expr {$y0 + 1.0}] $gbase] {
+        for {set k 0} {$k < [llength $slots]} {incr k} {
+            if {[lindex $slots $k] ne $supply} continue
+            set ty [expr {$base + 0.8 * $k}]
+            hline metal2 [expr {-$ring}] $ring $ty 0.4
+            via1 [expr {-$ring}] $ty
+            via1 $ring $ty
+        }
+    }
+
+    # A net whose partner has its own slot in this band reaches down (strips)
+    # or up (gates) to the farther of the two levels, so both carry the same metal.
     foreach net [array names sdx] {
         set k [slot $sdslots $net]
         if {$k < 0} { error "no track slot for $net at $y0" }
         set ty [expr {$y0 + 1.0 + 0.8 * $k}]
+        set reach $ty
+        if {[info exists PARTNER($net)] && [info exists sdx($PARTNER($net))]} {
+            set reach [expr {min($ty, $y0 + 1.0 + 0.8 * [slot $sdslots $PARTNER($net)])}]
+        }
         foreach px $sdx($net) {
-            vline metal1 $px [expr {$ty - 0.16}] [expr {$ybot + 0.1}] 0.23
+            vline metal1 $px [expr {$reach - 0.16}] [expr {$ybot + 0.1}] 0.23
             via1 $px $ty
         }
         set x1 [expr {[tcl::mathfunc::min {*}$sdx($net)] - 0.2}]
@@ -102,11 +119,15 @@ proc band {kind y0 sdslots gslots devices} {
         lappend TRACK($net) [list $ty $x1 $x2]
     }
     foreach net [array names gx] {
-        set k [lsearch -exact $gslots $net]
+        set k [slot $gslots $net]
         if {$k < 0} { error "no gate slot for $net at $y0" }
         set ty [expr {$gbase + 0.8 * $k}]
+        set reach $ty
+        if {[info exists PARTNER($net)] && [info exists gx($PARTNER($net))]} {
+            set reach [expr {max($ty, $gbase + 0.8 * [slot $gslots $PARTNER($net)])}]
+        }
         foreach x $gx($net) {
-            vline metal1 $x [expr {[lindex $gtop($net,$x) 0] + 0.2}] [expr {$ty + 0.16}] 0.26
+            vline metal1 $x [expr {[lindex $gtop($net,$x) 0] + 0.2}] [expr {$reach + 0.16}] 0.26
             via1 $x $ty
         }
         set x1 [expr {[tcl::mathfunc::min {*}$gx($net)] - 0.2}]
@@ -169,6 +190,13 @@ proc group {kind y0 bands} {
 
 set lvt nfet_01v8_lvt
 
+set partners {P1 P2 INP INN OM OP XM XP SM SP SQ SQB NS1 NS2 MA MAN MAB MAF
+              SA SAB SAX SBX Q QB DXB DX DXBN DXN}
+foreach {first second} $partners {
+    set PARTNER($first) $second
+    set PARTNER($second) $first
+}
+
 # input pair, ABBA over BAAB, one 2 um finger a unit
 proc quad {first second} {
     global lvt
@@ -195,19 +223,19 @@ set quad_a [quad A B]
 set quad_b [quad B A]
 
 set sa_n [concat \
-    [list [list M0 nfet_01v8 4 0.15 0 TAIL CK VSS]] \
-    [pair {M3 M4} nfet_01v8 1 0.15 1.4 {OM OP P1} {OP OM P2}] \
-    [pair {MB1 MB5} nfet_01v8 0.5 0.15 2.8 {XM OM VSS} {XP OP VSS}] \
-    [pair {MB3 MB7} nfet_01v8 0.5 0.15 4.2 {SM XM VSS} {SP XP VSS}] \
-    [dummies n {MDSAL MDSAR} 0.5 5.6]]
+    [pair {M0L M0R} nfet_01v8 2 0.15 0.7 {VSS CK TAIL} {VSS CK TAIL}] \
+    [pair {M3 M4} nfet_01v8 1 0.15 2.1 {OM OP P1} {OP OM P2}] \
+    [pair {MB1 MB5} nfet_01v8 0.5 0.15 3.5 {XM OM VSS} {XP OP VSS}] \
+    [pair {MB3 MB7} nfet_01v8 0.5 0.15 4.9 {SM XM VSS} {SP XP VSS}] \
+    [dummies n {MDSAL MDSAR} 0.5 6.3]]
 
 set sa_p [concat \
-    [pair {M5 M6} pfet_01v8 1 0.15 1.4 {VDD OP OM} {VDD OM OP}] \
-    [pair {M7 M8} pfet_01v8 0.5 0.15 2.8 {VDD CK OM} {VDD CK OP}] \
-    [pair {M9 M10} pfet_01v8 0.5 0.15 4.2 {VDD CK P1} {VDD CK P2}] \
-    [pair {MB2 MB6} pfet_01v8 1 0.15 5.6 {XM OM VDD} {XP OP VDD}] \
-    [pair {MB4 MB8} pfet_01v8 1 0.15 7.0 {SM XM VDD} {SP XP VDD}] \
-    [dummies p {MDSPL MDSPR} 1 8.4]]
+    [pair {M9 M10} pfet_01v8 0.5 0.15 2.1 {VDD CK P1} {VDD CK P2}] \
+    [pair {M5 M6} pfet_01v8 1 0.15 3.5 {VDD OP OM} {VDD OM OP}] \
+    [pair {M7 M8} pfet_01v8 0.5 0.15 4.9 {VDD CK OM} {VDD CK OP}] \
+    [pair {MB2 MB6} pfet_01v8 1 0.15 6.3 {XM OM VDD} {XP OP VDD}] \
+    [pair {MB4 MB8} pfet_01v8 1 0.15 7.7 {SM XM VDD} {SP XP VDD}] \
+    [dummies p {MDSPL MDSPR} 1 9.1]]
 
 set sr_p [concat \
     [pair {MS2 MS6} pfet_01v8 1 0.15 1.4 {SQ SQB VDD} {SQB SQ VDD}] \
@@ -275,106 +303,147 @@ set gap 1.7
 set top [group n 0.0 [list \
     [list {P1 TAIL P2} {INP INN} $quad_a] \
     [list {P2 TAIL P1} {INN INP} $quad_b] \
-    [list {P1 OM XM SM TAIL SP XP OP P2} {XM OM CK OP XP} $sa_n]]]
+    [list {TAIL {P1 P2} {OM OP} {XM XP} {SM SP}} {CK {XM XP} VSS OM OP VSS} $sa_n]]]
 set top [group p [expr {$top + $gap}] [list \
-    [list {P2 OP XP SP SM XM OM P1} {XP OP CK OM XM} $sa_p] \
-    [list {SQ SQB} {SM SQ SQB SP} $sr_p]]]
+    [list {{P1 P2} {OM OP} {XM XP} {SM SP}} {CK {XM XP} VDD OP OM VDD} $sa_p] \
+    [list {{SQ SQB}} {{SM SP} VDD SQB SQ VDD} $sr_p]]]
 set top [group n [expr {$top + $gap}] [list \
-    [list {SQB {NS1 NS2} SQ} {SP SQB SQ SM} $sr_n] \
-    [list {SQ MA MAB MAF MAN SQB} {MA CK CKB MAN} $master_n]]]
+    [list {{NS1 NS2} {SQ SQB}} {{SM SP} VSS SQ SQB VSS} $sr_n] \
+    [list {{SQ SQB} {MA MAN} MAB MAF} {{MA MAN} CK CKB} $master_n]]]
 set top [group p [expr {$top + $gap}] [list \
-    [list {SQB MAN MAF MAB MA SQ} {MAN CKB CK MA} $master_p] \
-    [list {MAB SA SAX SBX SAB MAF} {SA CK CKB SAB} $slave_p]]]
+    [list {{SQ SQB} {MA MAN} MAF MAB} {{MA MAN} CKB CK} $master_p] \
+    [list {{MAB MAF} {SA SAB} SAX SBX} {{SA SAB} CK CKB} $slave_p]]]
 set top [group n [expr {$top + $gap}] [list \
-    [list {MAF SAB SBX SAX SA MAB} {SAB CKB CK SA} $slave_n] \
-    [list {DOUT DXB Q {DXBN DXN} QB DX} {SA EN DX SAB} $out_n]]]
+    [list {{MAB MAF} {SA SAB} SBX SAX} {{SA SAB} CKB CK} $slave_n] \
+    [list {DOUT {Q QB} {DXB DX} {DXBN DXN}} {{SA SAB} EN DX} $out_n]]]
 set top [group p [expr {$top + $gap}] [list \
-    [list {DOUT DX QB Q DXB} {SAB EN DX SA} $out_p]]]
+    [list {DOUT {Q QB} {DXB DX}} {{SA SAB} EN DX} $out_p]]]
 
 # the clock buffer sits in its own rings, away from the input pair
 set top [group n [expr {$top + $gap}] [list [list {CKN CK CKB} {EN CLK CKB} $clock_n]]]
 set top [group p [expr {$top + $gap}] [list [list {CK CKB} {EN CLK CKB} $clock_p]]]
 
 # ------------------------------------------------------------------------------
-# Trunks
+# Columns
 # ------------------------------------------------------------------------------
 #
-# Every net but the stack nodes has a trunk on both sides, so every track
-# spans the whole width. A pair takes two places, swapped on the right, and
-# the band above reverses a pair's track order, so each half of a pair sees
-# the same neighbours.
+# Each net that has more than one track is joined by a metal3 column over the
+# devices. A net of the left half takes the cheapest free column in that half
+# and its partner the mirror image, so the two see the same metal. Nets on the
+# centre line take one column at x = 0 or a mirrored pair of columns.
 
-set nets {CK CKB {P1 P2} {OM OP} {XM XP} {SM SP} {SQ SQB} {MA MAN} {MAB MAF}
-          {SA SAB} {SAX SBX} {Q QB} {DXB DX} {INP INN} EN TAIL CLK DOUT}
-set k 0
-foreach entry $nets {
-    if {[llength $entry] == 1} {
-        trunk left $entry [expr {-$ring - 1.5 - $k}]
-        trunk right $entry [expr {$ring + 1.5 + $k}]
-        incr k
-    } else {
-        lassign $entry first second
-        trunk left $first [expr {-$ring - 1.5 - $k}]
-        trunk right $second [expr {$ring + 1.5 + $k}]
-        incr k
-        trunk left $second [expr {-$ring - 1.5 - $k}]
-        trunk right $first [expr {$ring + 1.5 + $k}]
-        incr k
-    }
-}
-set vss_x [expr {-$ring - 1.5 - $k - 0.3}]
-set vdd_x [expr {$ring + 1.5 + $k + 0.3}]
-foreach net [concat {*}$nets] {
-    tracks_to left $net
-    tracks_to right $net
+array set COLUMNS {}
+set COLUMN_LIST {}
+
+proc span {net} {
+    global TRACK
+    set ys [lmap track $TRACK($net) {lindex $track 0}]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]]
 }
 
-# supplies: every tap strip out to a wide trunk on the outer edge
-foreach {net x edge} [list VSS $vss_x $left VDD $vdd_x $right] {
-    foreach ty $TAPS($net) {
-        hline metal1 $edge $x $ty 0.8
-        via1 $x $ty
-        via2 $x $ty
+proc free {x y1 y2} {
+    global COLUMN_LIST
+    foreach column $COLUMN_LIST {
+        lassign $column cx cy1 cy2
+        if {abs($cx - $x) < 0.8 && $cy1 < $y2 + 0.4 && $y1 < $cy2 + 0.4} { return 0 }
     }
-    set ys $TAPS($net)
-    vline metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}] 1.2
+    return 1
+}
+
+proc extension {net x} {
+    global TRACK
+    set cost 0
+    foreach track $TRACK($net) {
+        lassign $track ty x1 x2
+        set cost [expr {$cost + max(0, $x1 - $x + 0.2) + max(0, $x - 0.2 - $x2)}]
+    }
+    return $cost
+}
+
+proc column {net xs y1 y2} {
+    global TRACK COLUMNS COLUMN_LIST
+    foreach x $xs {
+        foreach track $TRACK($net) {
+            lassign $track ty x1 x2
+            hline metal2 [expr {min($x1, $x - 0.2)}] [expr {max($x2, $x + 0.2)}] $ty 0.4
+            via2 $x $ty
+        }
+        vline metal3 $x $y1 $y2 0.4
+        lappend COLUMN_LIST [list $x $y1 $y2]
+    }
+    set COLUMNS($net) $xs
+}
+
+# left net at the cheapest free place, its partner mirrored
+proc mirror_columns {left right} {
+    lassign [span $left] y1 y2
+    lassign [span $right] z1 z2
+    set y1 [expr {min($y1, $z1)}]
+    set y2 [expr {max($y2, $z2)}]
+    set best {}
+    for {set i 8} {$i <= 200} {incr i} {
+        set x [expr {-$i * 0.05}]
+        if {![free $x $y1 $y2] || ![free [expr {-$x}] $y1 $y2]} continue
+        set cost [expr {[extension $left $x] + [extension $right [expr {-$x}]]}]
+        if {$best eq "" || $cost < [lindex $best 1] - 1e-6} {
+            set best [list $x $cost]
+        }
+    }
+    if {$best eq ""} { error "no free column for $left" }
+    set x [lindex $best 0]
+    column $left [list $x] $y1 $y2
+    column $right [list [expr {-$x}]] $y1 $y2
+}
+
+foreach net {TAIL DOUT CLK} {
+    column $net {0} {*}[span $net]
+}
+foreach {first second} {P1 P2 OM OP XM XP SM SP SQ SQB MA MAN MAB MAF
+                      SA SAB SAX SBX Q QB DXB DX CK CK CKB CKB EN EN INP INN} {
+    mirror_columns $first $second
+}
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+set vss_x [expr {$ring + 1.2}]
+set vdd_x [expr {$ring + 2.8}]
+foreach {net x} [list VSS $vss_x VDD $vdd_x] {
+    foreach side {-1 1} {
+        set edge [expr {$side * $right}]
+        set cx [expr {$side * $x}]
+        foreach ty $TAPS($net) {
+            hline metal1 $edge $cx $ty 0.8
+            via1 $cx $ty
+            via2 $cx $ty
+        }
+        set ys $TAPS($net)
+        vline metal3 $cx [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}] 1.2
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Ports and probed nets
 # ------------------------------------------------------------------------------
 
-set pin_y [expr {$top + 1.5}]
-foreach net {INP CLK EN} {
-    lappend REACH(left,$net) $pin_y
-}
-foreach net {INN DOUT} {
-    lappend REACH(right,$net) $pin_y
-}
-draw_trunks
-
-proc middle {side net} {
-    global REACH
-    set ys $REACH($side,$net)
+proc middle {net} {
+    global TRACK
+    set ys [lmap track $TRACK($net) {lindex $track 0}]
     return [expr {round(([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) * 100.0) / 200.0}]
 }
 
 set number 1
-foreach {net side} {INP left INN right CLK left EN left Q left QB right DOUT right} {
-    if {$net in {Q QB}} {
-        set y [middle $side $net]
-    } else {
-        set y [expr {$pin_y - 0.1}]
-    }
-    mark $net metal3 $TRUNK($side,$net) $y $number
+foreach net {INP INN CLK EN Q QB DOUT} {
+    mark $net metal3 [lindex $COLUMNS($net) 0] [middle $net] $number
     incr number
 }
-mark VDD metal3 $vdd_x [lindex $TAPS(VDD) 0] $number
+mark VDD metal3 [expr {-$vdd_x}] [lindex $TAPS(VDD) 0] $number
 incr number
-mark VSS metal3 $vss_x [lindex $TAPS(VSS) 0] $number
+mark VSS metal3 [expr {-$vss_x}] [lindex $TAPS(VSS) 0] $number
 
-foreach {net side} {SA left SAB right OM left OP right CK left CKB left} {
-    mark $net metal3 $TRUNK($side,$net) [middle $side $net]
+foreach net {SQ SQB OP OM SA SAB CK CKB P1 P2 XM XP SM SP MA MAN MAB MAF SAX SBX DXB DX TAIL} {
+    mark $net metal3 [lindex $COLUMNS($net) 0] [middle $net]
 }
 
 # ------------------------------------------------------------------------------
