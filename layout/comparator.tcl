@@ -395,12 +395,32 @@ proc mirror_columns {left right} {
     column $right [list [expr {-$x}]] $y1 $y2
 }
 
-foreach net {TAIL DOUT CLK} {
+# the cheapest free place on either side, for nets that only the flip-flop
+# and the output stage see
+proc single_column {net} {
+    lassign [span $net] y1 y2
+    set best {}
+    for {set i -200} {$i <= 200} {incr i} {
+        set x [expr {$i * 0.05}]
+        if {![free $x $y1 $y2]} continue
+        set cost [expr {[extension $net $x] + 0.01 * abs($x)}]
+        if {$best eq "" || $cost < [lindex $best 1] - 1e-6} {
+            set best [list $x $cost]
+        }
+    }
+    if {$best eq ""} { error "no free column for $net" }
+    column $net [list [lindex $best 0]] $y1 $y2
+}
+
+foreach net {TAIL CK} {
     column $net {0} {*}[span $net]
 }
 foreach {first second} {P1 P2 OM OP XM XP SM SP SQ SQB MA MAN MAB MAF
-                      SA SAB SAX SBX Q QB DXB DX CK CK CKB CKB EN EN INP INN} {
+                      SA SAB SAX SBX Q QB DXB DX INP INN} {
     mirror_columns $first $second
+}
+foreach net {CKB EN DOUT CLK} {
+    single_column $net
 }
 
 # ------------------------------------------------------------------------------
