@@ -12,7 +12,8 @@ import klayout.lay as lay
 WIDTH = 1400
 
 
-def picture(gds, png):
+def picture(gds, png, width=WIDTH):
+    width = int(width)
     if not Path(gds).is_file():
         raise SystemExit(f"layout_png: no layout {gds}")
     view = lay.LayoutView()
@@ -28,9 +29,9 @@ def picture(gds, png):
     box = view.active_cellview().cell.dbbox()
     margin = 0.02 * max(box.width(), box.height())
     view.zoom_box(box.enlarged(db.DVector(margin, margin)))
-    height = round(WIDTH * (box.height() + 2 * margin) / (box.width() + 2 * margin))
-    view.save_image(str(png), WIDTH, height)
+    height = round(width * (box.height() + 2 * margin) / (box.width() + 2 * margin))
+    view.save_image(str(png), width, height)
 
 
 if __name__ == "__main__":
-    picture(*sys.argv[1:3])
+    picture(*sys.argv[1:4])

@@ -102,19 +102,62 @@ integrator's steps follow the decisions only after about 12.
 -------------------------------------------
 
 On the first drawn layout the comparator_edges bench gave the same decision
-for +1 mV and -1 mV at tt (no Q or QB edge after the input changed sign). Each
-net had one metal3 trunk on its own side, and the track order in a band put
-P1 beside the tap and P2 beside the devices. The extraction gave P1 20.5 fF
-against P2 16.4 fF and OM 21.2 fF against OP 19.6 fF, mostly from the TAIL
-track running beside P1 to its single trunk. Trunks on both sides for every
-net, with each pair's track order reversed in the band above, brought P1 and P2
-to 38.4 fF and 35.9 fF, but the decision at 1 mV was still wrong. A copy of the
-tt deck with the input at 3 mV failed the same way and at 6 mV decided
-correctly, so the drawn StrongARM carries 3 to 6 mV of systematic offset.
-The full-width tracks also load every node about twice as much as the first
-layout (SA 72.6 fF, Q 28.4 fF), and at 6 mV the clock-to-Q delay was 1.75 ns
-and the Q and QB edges were 233 ps apart, against 0.53 ns and 37.7 ps on the
-schematic. The row is on the pending list. The fix is a layout in which the
-StrongARM and the latches are wired as true mirror images on shared track
-heights, with only the cross-coupled nets crossing the axis, and no track
-longer than its own half.
+for +1 mV and -1 mV at tt (no Q or QB edge after the input changed sign). Every
+net ran on full-width metal2 tracks to metal3 trunks outside the tap rings,
+which gave P1 38.4 fF against P2 35.9 fF and OM 41.2 fF against OP 40.4 fF. A
+copy of the tt deck decided correctly only at 6 mV, where the clock-to-Q delay
+was 1746 ps and the Q and QB edges were 233 ps apart, against 528 ps and
+37.7 ps on the schematic.
+
+The StrongARM turned out to be far more sensitive than the trunks suggested.
+With every other wiring capacitor kept, an OM/OP imbalance of 0.16 fF alone
+still fixed the decision at 1 mV, and so did the clock's coupling alone
+(CK to OM 1.03 fF against CK to OP 1.12 fF), in the other direction. Removing
+all wiring capacitors gave correct decisions. Balance to about 0.01 fF on P1/P2
+and OM/OP is therefore needed, which only an exact mirror image gives.
+
+The layout that works has these features:
+
+- Every net with more than one track has a metal3 column over its own half,
+  placed where its tracks need the least extension. Its partner's column is
+  the mirror image, and both span the same height.
+- A net and its partner share one track level, mirrored about the centre line.
+- Cross-coupled pairs (OM/OP, SQ/SQB) sit between two supply shields, and the
+  strips and gates of both nets reach the farther of the two levels.
+- The tail device M0 is drawn as two mirrored halves, so TAIL is symmetric.
+- CK runs on the centre line. CKB, EN, DOUT and CLK take one column each.
+
+The attempts are listed below with the extracted pair capacitances and the tt
+result of the bench.
+
+======================================================  ===========  ===========  ==========================
+Attempt                                                 P1/P2 (fF)   OM/OP (fF)   Result at tt
+======================================================  ===========  ===========  ==========================
+Full-width tracks, trunks on both sides                 38.4 / 35.9  41.2 / 40.4  wrong decision
+Local columns, one track level a net                    14.6 / 13.2  13.5 / 12.5  not run
+Mirrored levels shared by partners                      12.4 / 12.3  10.9 / 10.7  wrong decision
+Split M0, shields and equal reach, CK on two columns    11.9 / 11.9  13.6 / 13.6  956 ps, 130 ps skew
+CK on the centre line, single CKB column                11.9 / 11.9  13.4 / 13.4  786 ps, 60 ps skew
+======================================================  ===========  ===========  ==========================
+
+The last layout extracts P1 and P2 at 11.93 fF each, OM at 13.40 fF and OP at
+13.39 fF, SQ at 12.66 fF and SQB at 12.75 fF, SA at 12.37 fF and SAB at 12.65 fF,
+and Q at 4.37 fF and QB at 4.53 fF. CK carries 32.3 fF of wiring and CKB 25.0 fF.
+The bench figures of that layout at every corner are given below.
+
+===========  ===================  ==============
+Corner       Clock to Q (ps)      Skew (ps)
+===========  ===================  ==============
+tt                         786              60
+ss_cold                   1051              84
+ss_hot                     921              69
+ff_hot                     617              56
+ff_cold                    671              56
+===========  ===================  ==============
+
+The schematic gives 444 ps and 25 ps at tt with the same 1 mV input, so the
+drawn cell is 1.77 times slower there. Most of the delay is the clock wiring,
+because CK and CKB run from the clock buffer at the top of the cell down to the
+StrongARM. The skew is the same in both directions, with the falling driver
+edge late, so it comes from the loads on SA, SAB, Q and QB and not from an
+imbalance between the halves.
