@@ -329,8 +329,8 @@ set top [group p [expr {$top + $gap}] [list [list {CK CKB} {EN CLK CKB} $clock_p
 #
 # Each net that has more than one track is joined by a metal3 column over the
 # devices. A net of the left half takes the cheapest free column in that half
-# and its partner the mirror image, so the two see the same metal. Nets on the
-# centre line take one column at x = 0 or a mirrored pair of columns.
+# and its partner the mirror image, so the two see the same metal. TAIL and CK
+# run on the centre line, which is its own mirror image.
 
 array set COLUMNS {}
 set COLUMN_LIST {}
