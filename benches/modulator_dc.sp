@@ -17,6 +17,10 @@
 
 .include $ROOT/spice/modulator.spice
 
+* The sparse KLU solver takes about 30 % less CPU on the extracted core and
+* gave the same bitstream. It is set here only, because it breaks .noise.
+.option klu
+
 xdut inp inn refp refn cm ib clk en dout vdd 0 modulator
 
 * supply and references ramp together
