@@ -81,3 +81,28 @@ ngspice run of the same deck sat at the balanced point. Two 1 Mohm resistors,
 from OP to VDD and from OM to ground, now tip the latch to the decision of a
 positive input. Once decided they sit across zero volts, so they carry no
 current and do not load the comparator.
+
+8. Latch tipped the wrong way again with every leaf extracted
+-------------------------------------------------------------
+
+With the second integrator drawn and its Miller capacitors patched to the C2
+unit size, the evaluating reading of stability_second at ff_hot stopped with
+OP 1.878 V below OM, so the bench printed no margin and the row had no figure.
+A DC solution does not depend on capacitor sizes, so the 1 Mohm tips were
+simply too weak to make the intended state the only one the solver could
+reach. The tips are now 1 kohm. In the intended state both still sit across
+zero volts and carry no current, and a latch in the other state can no longer
+hold against them. The patched copy then read 16.1 degrees at ff_hot and the
+design 58.5 degrees (``signoff sim signoff/modulator.toml stability_second
+--corner ff_hot,tt`` with the files of commit 6f730ab, integrator_second extracted, the
+comparator still its schematic).
+
+9. Noise bench silenced only the first unit of a chained load
+-------------------------------------------------------------
+
+noise_first silences the next stage's R21 with ``alter`` on the kit
+resistor's two inner elements. Once R21 became a chain of units, the load is a
+subcircuit of units, and ngspice took ``xr$&unit.x0`` as one variable name,
+so every ``alter`` failed with no such device and the load's noise stayed in
+the figure. The index is now written ``xr{$&unit}``, and the stand-in test of
+``tests/test_noise_first_deck.py`` holds a two-unit chain.
