@@ -26,12 +26,18 @@ The integrating capacitors are sized from the noise budget. Each stage's share
 follows its in-band noise weight through the loop, and budget is moved between
 the stages until the total capacitance stops falling. Offsets are untrimmed.
 
+A pin EN powers the analog core down. While EN is low the bias block cuts
+both integrator currents, the comparator holds its StrongARM in reset and
+DOUT low, and every switch of the feedback DAC is open.
+
 2. Block diagram and pins
 -------------------------
 
-The first integrator is drawn in Magic and every figure marked extracted comes
-from its extracted netlist. The other analog blocks are simulated from their
-schematics.
+Every analog leaf (integrator_first, integrator_second, comparator,
+feedback_dac and bias) is drawn in Magic, and every modulator bench simulates
+the leaves' extracted netlists (capacitance only). The top level that joins
+them is hand-written SPICE with estimated wire loads, because the macro is not
+drawn yet.
 
 ::
 
@@ -52,6 +58,7 @@ VREFP, VREFN   analog in  1.3 V and 0.5 V, 100 Ω each
 VCM            analog in  0.9 V, reference of every common-mode loop, 100 Ω
 IBIAS          analog in  10 µA into a diode-connected NMOS, 10 MΩ in parallel
 CLK            input      5.12 MHz, 45 to 55 % duty, 1 ns edges through 100 Ω
+EN             input      power-down when low, VDD domain, through 100 Ω
 DOUT           output     bitstream, 1 for a positive input, changes after CLK falls, 50 fF load
 =============  =========  =====================================================
 

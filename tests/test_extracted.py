@@ -119,7 +119,9 @@ def test_transistor_across_the_break_is_refused():
 
 
 def test_second_stage_moves_from_the_zero_resistor_node():
-    circuit = netlist.subcircuit(SCHEMATIC_SECOND.replace("CW1 XP VSS 5f", "CW1 XP OUTN 5f"), "integrator_second")
+    # a wiring capacitor from the summing node to the far output, as an extraction has
+    text = SCHEMATIC_SECOND.replace("\n.ends", "\nCW1 XP OUTN 5f\n.ends", 1)
+    circuit = netlist.subcircuit(text, "integrator_second")
     changes, units, wiring = stability.feedback_moves(circuit)
     assert changes["XC2P"] == {"OUTN": "BRKP"}
     assert changes["XC2N"] == {"OUTP": "BRKN"}

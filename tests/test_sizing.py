@@ -72,9 +72,10 @@ def test_loop_gains_realised(real, best):
 # Schematic values
 # ------------------------------------------------------------------------------
 
+# a device by name, or a resistor line by the nets at its ends
 DEVICES = {
     "integrator_first": {"XRINP": "RIN", "XRINN": "RIN", "XRD1P": "RD1", "XRD1N": "RD1", "XC1P": "C1", "XC1N": "C1"},
-    "integrator_second": {"XR21P": "R21", "XR21N": "R21", "XRD2P": "RD2", "XRD2N": "RD2",
+    "integrator_second": {("INP", "XP"): "R21", ("INN", "XN"): "R21", ("D2P", "XP"): "RD2", ("D2N", "XN"): "RD2",
                           "XRZP": "RZ", "XRZN": "RZ", "XC2P": "C2", "XC2N": "C2"},
 }
 
@@ -88,6 +89,12 @@ def device_value(device):
     raise AssertionError(f"{device.name} is a {device.model}, not a 0.35 um res_high_po or a MIM")
 
 
+def value(circuit, name):
+    if isinstance(name, tuple):
+        return sum(device_value(device) for device in netlist.resistor_line(circuit, *name))
+    return device_value(circuit.device(name))
+
+
 @pytest.mark.parametrize("cell", sorted(DEVICES))
 def test_schematic_matches_sizing(cell, best):
     path = NETLISTS / f"{cell}.spice"
@@ -96,4 +103,4 @@ def test_schematic_matches_sizing(cell, best):
     wanted = sizing.drawn(best)
     for name, key in DEVICES[cell].items():
         target = wanted[key].ohms if hasattr(wanted[key], "ohms") else wanted[key].farads
-        assert device_value(circuit.device(name)) == pytest.approx(target, rel=0.01), name
+        assert value(circuit, name) == pytest.approx(target, rel=0.01), name

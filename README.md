@@ -18,32 +18,45 @@ the stages until the total capacitance stops falling.
 ```
           Rin          R21                  CLK rise        CLK fall
  VINP/N ──/\/──►[INT1]──/\/──►[INT2 + Rz]──►[StrongARM ► SR]──►[FF]──┬──► DOUT ──► sinc3 /128
-                 (drawn)                                             │
+                 (drawn)      (drawn)        (drawn, comparator)     │
                   ▲              ▲                                   │
                   └─ Rd1 ──[DAC: TG to VREFP/VREFN]── Rd2 ─┘◄────────┘
+                            (drawn)          [bias] (drawn)   EN powers the core down
 ```
 
-The first integrator is drawn in Magic and every bench that instantiates it
-simulates its extracted netlist. The other blocks are simulated from their
-schematics.
+Every analog leaf is drawn in Magic, and every modulator bench simulates the
+leaves' extracted netlists (capacitance only). The top level that joins them
+is hand-written SPICE with estimated wire loads, because the macro is not
+drawn yet.
 
 | Block | Source | Layout | Contents |
 |---|---|---|---|
 | `integrator_first` | `cells/integrator_first.sch` | `layout/integrator_first.tcl` | OTA1, Rin±, Rd1±, C1±, Miller compensation, resistive CMFB |
-| `integrator_second` | `cells/integrator_second.sch` | | OTA2, R21±, Rd2±, Rz±, C2±, resistive CMFB |
-| `comparator` | `cells/comparator.sch` | | clock buffer, StrongARM, NAND SR latch, mirrored falling-edge flip-flop, DOUT buffer |
-| `feedback_dac` | `cells/feedback_dac.sch` | | four SPDT transmission gates to VREFP/VREFN with matched drivers |
-| `bias` | `cells/bias.sch` | | IBIAS mirror, 10 µA to each integrator |
+| `integrator_second` | `cells/integrator_second.sch` | `layout/integrator_second.tcl` | OTA2, R21± and Rd2± as unit chains, Rz±, C2±, resistive CMFB |
+| `comparator` | `cells/comparator.sch` | `layout/comparator.tcl` | clock buffer gated by EN, StrongARM, NAND SR latch, mirrored falling-edge flip-flop, DOUT buffer held low by EN |
+| `feedback_dac` | `cells/feedback_dac.sch` | `layout/feedback_dac.tcl` | four SPDT transmission gates to VREFP/VREFN, four drive nets gated by EN |
+| `bias` | `cells/bias.sch` | `layout/bias.tcl` | IBIAS mirror, 10 µA to each integrator, power-down switches |
 | `modulator` | `spice/modulator.spice` | | top level |
 
-The drawn first integrator measures 196.5 x 123.8 µm (24,322 µm²). Its input
-pair, load mirrors and output stage are interdigitated with dummies inside tap
-rings (the CMFB loads MLC1 and MLC2 sit in separate rows), Rin± and Rd1± are eight 45 µm units each in one common-centroid row with
-end dummies, and C1± is four MIM columns in ABBA order between dummy columns.
+The drawn leaves are listed below with their sizes as reported by LVS and their
+matching.
+
+| Leaf | Area | Matching |
+|---|---|---|
+| `integrator_first` | 196.5 x 123.8 µm (24,322 µm²) | input pair, load mirrors and output stage interdigitated with dummies in tap rings (the CMFB loads MLC1 and MLC2 in separate rows); Rin± and Rd1± eight 45 µm units each in one common-centroid row with end dummies; C1± four MIM columns in ABBA order between dummy columns |
+| `integrator_second` | AREA_INT2 | OTA2 as OTA1; R21± 13 and Rd2± 25 units of 26.54 µm in common-centroid rows with end dummies; C2± MIM columns between dummy columns |
+| `comparator` | AREA_CMP | input pair as a cross-coupled quad; both halves mirror images, each net and its partner on mirrored tracks of one level; clock buffer in its own tap ring |
+| `feedback_dac` | AREA_DAC | switch pairs and drivers mirrored about one centre line, equal gate tracks; VREFP and VREFN straps under 15 Ω |
+| `bias` | AREA_BIAS | MREF, MOUT1 and MOUT2 as two units each, crossed over two rows with end dummies |
+
+The pictures are generated from the GDS by `doc/layout_png.py` (`make
+layout-png`).
 
 ![integrator_first layout](doc/layout_integrator_first.png)
-
-The picture is generated from the GDS by `doc/layout_png.py` (`make layout-png`).
+![integrator_second layout](doc/layout_integrator_second.png)
+![comparator layout](doc/layout_comparator.png)
+![feedback_dac layout](doc/layout_feedback_dac.png)
+![bias layout](doc/layout_bias.png)
 
 ## 2. Results
 
