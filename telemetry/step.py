@@ -68,12 +68,37 @@ def first_difference(coarse, fine):
     return None
 
 
+# a run folder's name: corner, then the input where a row sets one, then the sample
+_RUN = re.compile(r"^([a-z0-9_]+?)(?:_vin_([-+0-9.]+))?(?:_sample_(\d+))?$")
+DECK_VIN = 0.4                    # .param vin of modulator_dc.sp, for runs that set none
+
+
+def run_key(name):
+    """Corner, input and sample of a run folder, the deck's own input where none is named."""
+    match = _RUN.match(name)
+    if not match:
+        raise StepError(f"cannot read the run folder name {name!r}")
+    corner, vin, sample = match.groups()
+    return corner, float(vin) if vin is not None else DECK_VIN, int(sample or 0)
+
+
 def runs(folder, bench):
-    """{run name: run.log path} of one bench in a signoff sim folder."""
+    """{(corner, input, sample): run.log path} of one bench in a signoff sim folder."""
     base = os.path.join(folder, "spec", bench)
     if not os.path.isdir(base):
         raise StepError(f"{folder}: no runs of {bench}")
-    return {name: os.path.join(base, name, "run.log") for name in sorted(os.listdir(base))}
+    found = {}
+    for name in sorted(os.listdir(base)):
+        key = run_key(name)
+        if key in found:
+            raise StepError(f"{folder}: two runs of {bench} at {key}")
+        found[key] = os.path.join(base, name, "run.log")
+    return found
+
+
+def label(key):
+    corner, vin, sample = key
+    return f"{corner} {vin:+g} V" + (f" sample {sample}" if sample else "")
 
 
 @dataclass(frozen=True)
@@ -92,11 +117,11 @@ def compare(folders):
         fine_runs = runs(folder, FINE)
         if set(coarse_runs) != set(fine_runs):
             raise StepError(f"{folder}: unpaired runs {sorted(set(coarse_runs) ^ set(fine_runs))}")
-        for name in coarse_runs:
-            coarse = read_run(coarse_runs[name])
-            fine = read_run(fine_runs[name])
+        for key in sorted(coarse_runs):
+            coarse = read_run(coarse_runs[key])
+            fine = read_run(fine_runs[key])
             differing = sum(a != b for a, b in zip(coarse.bits, fine.bits))
-            pairs.append(Pair(name, first_difference(coarse.bits, fine.bits), differing,
+            pairs.append(Pair(label(key), first_difference(coarse.bits, fine.bits), differing,
                               coarse.figures, fine.figures))
     if not pairs:
         raise StepError("no runs to compare")

@@ -72,3 +72,19 @@ def test_unpaired_run_fails(tmp_path):
     write(tmp_path, "modulator_dc_fine", "ss_cold_vin_0.4", log_text(stream()))
     with pytest.raises(step.StepError, match="unpaired"):
         step.compare([str(tmp_path)])
+
+
+def test_run_names_pair_with_the_deck_input():
+    assert step.run_key("tt_vin_0.4_sample_3") == ("tt", 0.4, 3)
+    assert step.run_key("tt_sample_3") == ("tt", 0.4, 3)
+    assert step.run_key("ss_cold_vin_-0.4") == ("ss_cold", -0.4, 0)
+    assert step.run_key("ff_hot") == ("ff_hot", 0.4, 0)
+    with pytest.raises(step.StepError):
+        step.run_key("TT vin")
+
+
+def test_a_sample_pairs_across_names(tmp_path):
+    write(tmp_path, "modulator_dc", "tt_vin_0.4_sample_2", log_text(stream()))
+    write(tmp_path, "modulator_dc_fine", "tt_sample_2", log_text(stream()))
+    (pair,) = step.compare([str(tmp_path)])
+    assert pair.name == "tt +0.4 V sample 2" and pair.first is None
