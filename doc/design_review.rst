@@ -351,13 +351,14 @@ table gives each with its fix and the test or run that covers it.
        swept over.
      - moderate
      - The design in use is simulated over the spread extended to 1.41
-       (``make sweep-extracted``), where its worst SQNR stays 75.5 dB at the
-       fast end. The second integrator's resistors are drawn as unit chains
-       in the schematic too, so their heads are simulated. The sizing code
-       does not count heads and fringe yet, and the model's duty crossings at
-       ss_hot on the extraction are not run; both stand in
-       ``signoff/pending``.
-     - ``doc/loop_extracted.rst``.
+       (``make sweep-extracted``), where its worst SQNR stays 75.5 dB, still
+       set at the fast end. The second integrator's resistors are drawn as
+       unit chains in the schematic too, so their heads are simulated. The
+       model's duty crossings include ss_hot, run on every leaf's
+       extraction. The sizing code does not count heads and fringe yet, which
+       stands in ``signoff/pending``.
+     - ``doc/loop_extracted.rst``; ``doc/crossings_model_extracted.rst``
+       (SNDR 76.1 dB and SFDR 82.1 dB at 55 % duty, the worse end).
    * - W7
      - Stale or untrue statements: design currents that were never measured,
        the S2 row, the layout text on MLC1 and MLC2, a size label and two
