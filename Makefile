@@ -48,7 +48,7 @@ layout-%: layout/%.tcl layout/common.tcl
 # one picture a drawn leaf
 layout-png: layout
 	for cell in $(LAYOUTS); do \
-	    $(KLAYOUT_PYTHON) doc/layout_png.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	    $(KLAYOUT_PYTHON) doc/layout_png.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png 500 || exit 1; \
 	done
 
 # datasheet curves from the last signoff run of the modulator

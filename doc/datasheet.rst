@@ -178,6 +178,31 @@ references, VCM and the bias input over the last 256 of 320 periods at
 +0.4 V, read at the pins. The blocks' shares were not measured apart, and no
 per-block current is quoted.
 
+5.3 Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With EN low the bias block opens the mirror gate of both integrator currents,
+grounds it, and pulls IB1 and IB2 to VDD, which holds each integrator's PMOS
+mirror off. The comparator's clock buffer starts with a NAND of CLK and EN, so
+the StrongARM stays in reset, and DOUT is held low. The DAC drives its NMOS
+gates through NORs with the inverse of EN and its PMOS gates through NANDs
+with EN, so all four switches open and neither reference drives the
+resistors. The summing nodes then follow the inputs through Rin and the
+outputs drift towards VSS. The IBIAS input keeps its diode voltage, so an
+external bias source may stay on.
+
+modulator_wake holds EN low for the first 104 clock periods, reads the supply
+and reference current (VDD, VREFP, VREFN and VCM, magnitudes added) from the
+transient after 20 µs, then raises EN and counts the wake-up in clock cycles.
+The wake-up is the first cycle from which both integrator outputs stay within
+the design's -6 dBFS peak of 0.88 V and every later window of 64 cycles has a
+mean within 0.75 ± 0.02 at +0.4 V. The rows idle_current (tt, at most 1 µA),
+idle_current_hot (ff_hot, at most 10 µA) and wake_cycles (tt, at most 64) of
+section 4 hold these figures. A window mean admits a few wrong decisions, so
+the count says when the loop is back in range, not when every bit is right.
+While EN is low the decimator reads -32768, and its first clean word comes
+64 + 3 x 128 = 448 periods (87.5 µs) after EN rises.
+
 6. Capacitance sizing
 ---------------------
 
@@ -434,11 +459,41 @@ OpenROAD flow on sky130hd with both Liberty corners (``flow/config.mk``).
 integrator_first measures 196.5 x 123.8 µm (24,322 µm²). The OTA1 input pair,
 the output stage and the two load mirrors are interdigitated with dummies
 inside tap rings. The CMFB loads MLC1 and MLC2 sit in two separate rows, each
-beside one CMFB device, and are not interdigitated. Rin± and Rd1± are eight 45 µm units each in one common-centroid row
-with end dummies, and C1± is four MIM columns in ABBA order between dummy
-columns. The nets that the stability bench breaks are labelled.
+beside one CMFB device, and are not interdigitated. Rin± and Rd1± are eight
+45 µm units each in one common-centroid row with end dummies, and C1± is four
+MIM columns in ABBA order between dummy columns. The nets that the stability bench breaks are labelled.
+
+integrator_second has OTA2 drawn as OTA1. R21± and Rd2± are chains of 13 and
+25 units of 26.54 µm in common-centroid rows with end dummies, and the
+schematic holds the same chains, so every unit's heads are simulated. Rz± is
+one 61.83 µm unit a side, not a multiple of that unit. C2± is four MIM
+columns of 4, 4, 3 and 3 units between dummy columns.
+
+The comparator's two halves are mirror images about its centre line. Each net
+and its partner (P1 and P2, OP and OM, SQ and SQB, SA and SAB, Q and QB) run on
+mirrored metal3 columns of one track level, only the cross-coupled nets cross
+the centre, and OP, OM, SQ and SQB sit between supply shields. Their extracted
+wiring agrees within 0.02 fF on P1 and P2 and on OP and OM, because a
+difference of about 1 fF already gave the latch several millivolts of offset.
+The tail device is split into two mirrored halves, and the clock buffer sits in
+its own tap ring on the far side from the input quad.
+
+The feedback DAC's switch pairs and drivers are mirrored about one centre
+line, with gate tracks of equal length from each of the four gated drivers.
+VREFP and VREFN have a strap on each side, under 15 Ω. The bias block draws
+MREF, MOUT1 and MOUT2 as two units each, crossed over two rows with a dummy at
+each row end, and its power-down switches above them. The areas of every leaf
+are given with the results in section 4.
 
 .. image:: layout_integrator_first.png
+
+.. image:: layout_integrator_second.png
+
+.. image:: layout_comparator.png
+
+.. image:: layout_feedback_dac.png
+
+.. image:: layout_bias.png
 
 10. Open items and limitations
 ------------------------------
