@@ -408,7 +408,7 @@ def deck(stage_name, header, cells, prefix, load_lines, quiet):
 
 _PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 _TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
-_FAILURES = ("error", "stepping failed", "timestep too small", "singular matrix")
+_FAILURES = ("error", "timestep too small", "singular matrix")
 
 
 def printed(log):
@@ -428,11 +428,31 @@ def temperature(log):
     return found.pop()
 
 
+def unresolved_stepping(log):
+    """True where a stepping method failed and no later one completed the same point.
+
+    ngspice falls back from dynamic to true gmin stepping and then to source
+    stepping. A point is solved once any of them completes.
+    """
+    pending = False
+    for line in log.lower().splitlines():
+        if "starting dynamic gmin stepping" in line:
+            if pending:
+                return True
+        elif "stepping failed" in line:
+            pending = True
+        elif "stepping completed" in line:
+            pending = False
+    return pending
+
+
 def check_log(log, path):
     lowered = log.lower()
     for word in _FAILURES:
         if word in lowered:
             raise AmplifierError(f"ngspice reports '{word}' on {path}")
+    if unresolved_stepping(log):
+        raise AmplifierError(f"ngspice reports a stepping failure that no later method resolved on {path}")
 
 
 def grid(start, stop, per_decade):

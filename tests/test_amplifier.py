@@ -419,3 +419,34 @@ def test_failed_simulation_fails(bench, tmp_path):
     header.write_text("* broken corner\n.include /nonexistent/models.spice\n.param vdd=1.8\n")
     with pytest.raises(amplifier.AmplifierError):
         amplifier.characterise("first", str(tmp_path), str(header), cells)
+
+
+# ------------------------------------------------------------------------------
+# Stepping in the DC sweeps
+# ------------------------------------------------------------------------------
+
+RESOLVED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_stepping_resolved_by_a_later_method_passes():
+    assert not amplifier.unresolved_stepping(RESOLVED)
+    amplifier.check_log(RESOLVED, "run.sp")
+
+
+@pytest.mark.parametrize("log", [
+    RESOLVED + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+               "Note: Starting source stepping\nWarning: source stepping failed\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
+])
+def test_unresolved_stepping_fails(log):
+    assert amplifier.unresolved_stepping(log)
+    with pytest.raises(amplifier.AmplifierError, match="stepping"):
+        amplifier.check_log(log, "run.sp")
