@@ -626,8 +626,9 @@ def figures(parameters, seeds=SEEDS, points=RECORD_POINTS, duty=0.5):
 
 SOURCE_OHM = 1e3                  # bench source, per side, in series with Rin
 
-# The transition bench's 0.2 ns steps at reltol 1e-5 take about 190 CPU-s a
-# corner. At 2 ns and 1e-4 it takes 40 and read 2.36 against 2.41 ps at tt.
+# The transition bench's settings (reltol 1e-5, 1 ns steps) took about 200 CPU-s
+# at tt on the extracted core. At 1e-4 and 2 ns the model's own run read 8.40
+# against the bench's 9.26 ps there.
 TRANSITION_SETTINGS = (1e-4, 2e-9)
 
 

@@ -215,7 +215,9 @@ DECK = """* transition: comparator, feedback_dac and integrator_first, forced de
 
 * The project's reltol of 1e-3 moves edge times by tens of picoseconds, as much
 * as the term measured here. At 1e-5 and 1e-6 the term agrees within 0.1 ps.
-.option reltol={reltol}
+* KLU and a 1 ns step limit read the same term as the simulator's default
+* solver at 0.2 ns, within 0.02 ps, in a third of the time.
+.option reltol={reltol} klu
 
 xbias  ib ib1 ib2 vdd vdd 0                          bias
 xint1  vinp vinn d1p d1n out1p out1n cm ib1 vdd 0   integrator_first
@@ -260,7 +262,7 @@ wrdata {data} v(out1p) v(out1n) v(q) v(qb)
 """
 
 
-def deck(header, cells, text, folder, held, reltol=1e-5, max_step=0.2e-9):
+def deck(header, cells, text, folder, held, reltol=1e-5, max_step=1e-9):
     stop = sample_times(len(held))[-1] + 4 * SAMPLE_LEAD
     timing = dict(ramp=f"{RAMP:.6e}", first_edge=f"{FIRST_EDGE:.6e}", period=f"{PERIOD:.6e}",
                   half_period=f"{PERIOD / 2 - 1e-9:.6e}")
@@ -294,7 +296,7 @@ def read_samples(path, held, vdd):
     return output
 
 
-def samples(folder, header, cells, vdd, reltol=1e-5, max_step=0.2e-9):
+def samples(folder, header, cells, vdd, reltol=1e-5, max_step=1e-9):
     """Differential output of integrator_first at every sample instant."""
     with open(cells) as handle:
         text = handle.read()
@@ -312,7 +314,7 @@ def samples(folder, header, cells, vdd, reltol=1e-5, max_step=0.2e-9):
     return read_samples(os.path.join(folder, "transition.txt"), held, vdd)
 
 
-def measure(folder, header, cells, vdd, reltol=1e-5, max_step=0.2e-9):
+def measure(folder, header, cells, vdd, reltol=1e-5, max_step=1e-9):
     """Fit of the bench's fitted periods, simulated in folder."""
     return fit(samples(folder, header, cells, vdd, reltol, max_step)[SETTLE:], held_decisions()[SETTLE:])
 
