@@ -122,7 +122,7 @@ deck-step: all
 	@echo "both decks at five corners and six mismatch samples: about 2 CPU hours"
 	-signoff sim benches/long.toml $(STEP_BENCHES) --corner $(STEP_CORNERS) --samples 0 -j 3 --out build/step/corners
 	-signoff sim benches/long.toml $(STEP_BENCHES) --corner tt --samples 6 -j 3 --out build/step/mismatch
-	$(PYTHON) -m telemetry.step build/step/corners build/step/mismatch doc/deck_step.rst "make deck-step"
+	$(PYTHON) -m telemetry.step --list-incomplete build/step/corners build/step/mismatch doc/deck_step.rst "make deck-step"
 
 mismatch: netlist
 	@echo "30 mismatch samples of modulator_dc and both stability benches at tt: about 40 minutes on 6 cores"

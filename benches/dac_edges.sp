@@ -37,12 +37,12 @@ vsab sab_src 0 pwl(0 0 {rise_edge - 0.5n} 0 {rise_edge + 0.5n} {vdd} {fall_edge 
 rsab sab_src sab 100
 
 * comparator output drivers, MO2 and MO1 on Q, MO4 and MO3 on QB
-xmo2 q sa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xmo2 q sa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 xmo1 q sa 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xmo4 qb sab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xmo4 qb sab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 xmo3 qb sab 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 cwq  q  0 10f

@@ -526,7 +526,7 @@ T {SAB keeper TG, matches MF15, MF16} 5240 850 0 0 0.2 0.2 {}
 T {----------------------------
  Output drivers
 ----------------------------} 5640 -170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5700 100 0 0 {name=MO2 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 5700 100 0 0 {name=MO2 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -542,8 +542,9 @@ C {lab_pin.sym} 5720 270 0 1 {name=lMO1d lab=Q}
 C {lab_pin.sym} 5680 300 0 0 {name=lMO1g lab=SA}
 C {lab_pin.sym} 5720 330 0 1 {name=lMO1s lab=VSS}
 C {lab_pin.sym} 5720 300 0 1 {name=lMO1b lab=VSS}
-T {Q to DAC driver} 5640 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5900 100 0 0 {name=MO4 L=0.15 W=2 nf=1 mult=1
+T {Q to DAC driver, pmos W=3 so that its rise
+keeps pace with the nmos fall of QB} 5640 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5900 100 0 0 {name=MO4 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -280,7 +280,7 @@ set out_n [concat \
 
 set out_p [concat \
     [list [list MO8 pfet_01v8 2 0.15 0 DOUT DX VDD]] \
-    [pair {MO2 MO4} pfet_01v8 2 0.15 1.4 {Q SA VDD} {QB SAB VDD}] \
+    [pair {MO2 MO4} pfet_01v8 3 0.15 1.4 {Q SA VDD} {QB SAB VDD}] \
     [pair {MO10 MO6} pfet_01v8 1 0.15 2.8 {DXB SA VDD} {DX SAB VDD}] \
     [pair {MO10E MO6E} pfet_01v8 1 0.15 4.2 {DXB EN VDD} {DX EN VDD}] \
     [dummies p {MDOPL MDOPR} 2 5.6]]

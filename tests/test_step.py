@@ -88,3 +88,16 @@ def test_a_sample_pairs_across_names(tmp_path):
     write(tmp_path, "modulator_dc_fine", "tt_sample_2", log_text(stream()))
     (pair,) = step.compare([str(tmp_path)])
     assert pair.name == "tt +0.4 V sample 2" and pair.first is None
+
+
+def test_incomplete_pair_fails_unless_listed(tmp_path):
+    write(tmp_path, "modulator_dc", "tt_vin_0.4", log_text(stream()))
+    write(tmp_path, "modulator_dc_fine", "tt_vin_0.4", log_text(stream()))
+    write(tmp_path, "modulator_dc", "tt_vin_0.4_sample_1", log_text(stream()))
+    write(tmp_path, "modulator_dc_fine", "tt_sample_1", "ngspice\nkilled\n")
+    with pytest.raises(step.StepError, match="cycles 1 to 319"):
+        step.compare([str(tmp_path)])
+    pairs = step.compare([str(tmp_path)], listed_incomplete=True)
+    assert [bool(pair.missing) for pair in pairs] == [False, True]
+    text = step.report(pairs, "make deck-step")
+    assert "not run to the end" in text and "tt +0.4 V sample 1" in text
