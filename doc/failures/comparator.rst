@@ -161,3 +161,30 @@ because CK and CKB run from the clock buffer at the top of the cell down to the
 StrongARM. The skew is the same in both directions, with the falling driver
 edge late, so it comes from the loads on SA, SAB, Q and QB and not from an
 imbalance between the halves.
+
+6. Transition charge over its bound with every leaf drawn
+----------------------------------------------------------
+
+With the comparator, the feedback DAC and both integrators drawn, the
+transition row read 6.05 ps (ff_cold) to 14.02 ps (ss_cold) against its bound
+of 14 ps, where the schematic comparator and DAC had given 2.88 ps at tt. In
+the drawn comparator Q rises ahead of QB's fall and QB ahead of Q's, and the
+DAC's PMOS-gated and NMOS-gated switches answer those edges at different
+times, so the first DAC's output moves early on every rising edge and late on
+every falling one. Each attempt below edited only the widths of the output
+pull-ups MO2 and MO4 in the extracted comparator of the CI run's ss_cold
+transition deck, run at reltol 1e-5 with KLU and 1 ns steps.
+
+============================  ==============
+Output pull-ups MO2 and MO4   ss_cold (ps)
+============================  ==============
+W=2, as drawn                 14.30
+W=3                           8.59
+W=4                           6.79
+============================  ==============
+
+The pull-ups are now W=3 in the schematic and the layout, which keeps the load
+on SA and SAB small. The comparator's own edge row moves the other way, from 84
+to 137 ps at ss_cold, because it compares the crossings of Q and QB and both
+rising edges are now faster. Its bound was set again from the new extraction
+with the same 15 % margin.
