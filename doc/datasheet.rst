@@ -83,48 +83,18 @@ ff_cold    ff       1.89 V  -40 C        low
 ----------------
 
 The table below gives each row of the specification and the project's own
-rows, with the least, typical (tt) and greatest figure over the five corners of
-section 3. Every figure comes from ``signoff run signoff/modulator.toml`` at
-commit a7ef437, read from its ``spec/table.md`` and ``spec/values.csv``,
-except those of ``modulator_model``. These come from ``signoff sim
-signoff/modulator.toml modulator_model`` at all five corners at commit
-52c0760, made after the model's resistor noise was corrected
-(``doc/failures/model.rst``, section 3). In both runs integrator_first is its
-extracted layout (capacitance only) in every bench that instantiates it, and
-the other blocks are their schematics. Source "model" is the behavioural model
-of section 7 with parameters measured on those netlists at the same corner.
-The transistor rows are ngspice transients from a supply ramp.
+rows of every configuration, with the least, typical (tt) and greatest figure
+over the corners at which the row is held. Netlist "configured" means that
+every drawn leaf is its extracted layout (capacitance only) in the bench, and
+"layout" a leaf's own extraction in its configuration. Rows of
+``modulator_model`` are the behavioural model of section 7 with parameters
+measured on those netlists at the same corner. The transistor rows are ngspice
+transients from a supply ramp.
 
-======================================================  ===========  ========  ========  ========  =====  =======================================
-Row                                                     Limit        Least     Typical   Greatest  Unit   Source (bench, netlist)
-======================================================  ===========  ========  ========  ========  =====  =======================================
-SNDR, -6 dBFS at 5 kHz, 20 kHz band, worst of 3 seeds   >= 70        76.4      79.4      79.4      dB     modulator_model, model
-SNDR, stretch                                           >= 74        76.4      79.4      79.4      dB     modulator_model, model
-SFDR, worst of the same records                         >= 78        83.6      87.9      88.8      dB     modulator_model, model
-Swing margin below half OTA gain, both integrators      >= 0         57.8      70.1      72.2      %      modulator_model, model
-Model against transistor mean at +-0.4 V                <= 0.01      0         0         0                model_agreement, tt only
-Mean at +0.4 V, last 256 of 320 periods                 0.73..0.77   0.750     0.750     0.750            modulator_dc, transistors
-Mean at +0.4 V, 6 mismatch samples                      0.73..0.77   0.746     .         0.754            modulator_dc, tt only
-Mean at -0.4 V                                          0.23..0.27   0.250     0.250     0.250            modulator_dc, tt only
-Power, supply, references and bias input                <= 1700      .         414       .         uW     modulator_dc, tt only
-First-integrator noise, 10 Hz to 20 kHz, 125 C          <= 55        27.6      29.1      30.4      uVrms  noise_first, .noise, extracted
-OTA1 phase margin, differential                         >= 55        71.2      83.2      97.6      deg    stability_first, extracted
-OTA1 phase margin, common mode                          >= 55        66.6      69.7      73.4      deg    stability_first, extracted
-OTA2 phase margin, differential                         >= 55        73.9      80.8      87.1      deg    stability_second, schematic
-OTA2 phase margin, common mode                          >= 55        65.4      75.6      87.2      deg    stability_second, schematic
-Capacitance below the uniform budget, stretch           >= 30        .         35.5      .         %      capacitance, schematic sizes
-Least tail VDS, integrator_first (own row)              >= 150       238.7     293.5     356.4     mV     stability_first, extracted
-Least tail VDS, integrator_second (own row)             >= 150       200.8     246.3     297.9     mV     stability_second, schematic
-Charge per first-DAC transition (own row)               -14..14      -2.1      2.4       3.1       ps     transition, extracted integrator_first
-Decimator words compared                                >= 256       .         270       .                decimator_bench, Icarus
-Decimator words wrong                                   <= 0         .         0         .                decimator_bench, Icarus
-Decimator output bits unknown after reset               <= 0         .         0         .                decimator_reset, Icarus
-Decimator slack, ss_100C_1v60, 5 % derate               >= 0         .         1.08      .         ns     decimator_flow, routed
-Decimator slack, ff_n40C_1v95, 5 % derate               >= 0         .         0.16      .         ns     decimator_flow, routed
-Decimator routing violations                            <= 0         .         0         .                decimator_flow, routed
-======================================================  ===========  ========  ========  ========  =====  =======================================
+.. results: begin
+.. results: end
 
-A dot marks a figure with one value. The OTA margins are the lower of the
+The OTA margins are the lower of the
 readings at rest and with the outputs offset to their -6 dBFS peak, and
 stability_second reads with the comparator in reset and evaluating. The SNDR
 is taken on the bitstream, because the sinc3 response droops towards 20 kHz.

@@ -6,12 +6,14 @@
 Writes the results tables of README.md and doc/datasheet.rst, between their
 "results: begin" and "results: end" markers, from the spec/table.md and
 spec/values.csv that `signoff run` leaves in each RUN_FOLDER (for example
-build/signoff/modulator of a clean-clone CI run). COMMIT names that run.
+build/signoff/modulator of a clean-clone CI run). COMMIT names that run. Each
+folder's rows are named through signoff/FOLDER.toml and the files it includes.
 """
 
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 
 from .record import RecordError, read_summary, read_values
@@ -43,22 +45,42 @@ def _figure(value):
     return f"{value:.4g}"
 
 
-def rows(folder):
+def row_names(configuration):
+    """{about: name} of every [[spec]] row of a configuration and the files it includes."""
+    names = {}
+    pending = [configuration]
+    while pending:
+        path = pending.pop()
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else list(include)
+        for spec in data.get("spec", []):
+            about = spec.get("about", spec["name"])
+            if about in names:
+                raise RecordError(f"{path}: two rows read {about!r}")
+            names[about] = spec["name"]
+    return names
+
+
+def rows(folder, configuration=None):
     """Each row of one run, with its least, typical and greatest figure."""
+    configuration = configuration or os.path.join("signoff", os.path.basename(os.path.normpath(folder)) + ".toml")
     summary = read_summary(os.path.join(folder, "spec", "table.md"))
     values = read_values(os.path.join(folder, "spec", "values.csv"))
-    names = []
-    for value in values:
-        if value.row not in names:
-            names.append(value.row)
-    if len(names) != len(summary):
-        raise RecordError(f"{folder}: {len(summary)} rows in table.md against {len(names)} in values.csv")
+    names = row_names(configuration)
 
     result = []
     configuration = os.path.basename(os.path.normpath(folder))
-    for name, (about, limit, worst, unit, where, status) in zip(names, summary):
+    for about, limit, worst, unit, where, status in summary:
+        if about not in names:
+            raise RecordError(f"{folder}: no row of the configuration reads {about!r}")
+        name = names[about]
         own = [value for value in values if value.row == name]
         numbers = [value.value for value in own]
+        if not numbers:
+            result.append(Row(configuration, about, limit, worst, unit, where, ".", ".", ".", "", status))
+            continue
         try:
             shown = float(worst)
         except ValueError:
@@ -115,8 +137,10 @@ def replace_between(text, marks, lines, path):
     return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
 
 
-def write(commit, folders, readme=README, datasheet=DATASHEET):
-    all_rows = [row for folder in folders for row in rows(folder)]
+def write(commit, folders, readme=README, datasheet=DATASHEET, configurations=None):
+    configurations = configurations or [None] * len(folders)
+    all_rows = [row for folder, configuration in zip(folders, configurations)
+                for row in rows(folder, configuration)]
     for path, marks, lines in ((readme, README_MARKS, markdown(all_rows, commit)),
                                (datasheet, DATASHEET_MARKS, restructured(all_rows, commit))):
         with open(path) as handle:

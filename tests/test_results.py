@@ -19,16 +19,40 @@ power,tt vin=0.4,414.0,uW,schematic
 """
 
 
+LIMITS = """kind = "analog"
+[[spec]]
+name   = "noise"
+about  = "Noise at 125 C"
+figure = "bench.noise"
+max    = 55
+"""
+CONFIGURATION = """include = "LIMITS"
+[[spec]]
+name   = "power"
+about  = "Power"
+figure = "bench.power"
+max    = 1700
+"""
+
+
 def run_folder(tmp_path, table=TABLE, values=VALUES, name="modulator"):
     folder = tmp_path / name
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "table.md").write_text(table)
     (folder / "spec" / "values.csv").write_text(values)
+    limits = tmp_path / f"{name}.limits.toml"
+    limits.write_text(LIMITS)
+    (tmp_path / f"{name}.toml").write_text(CONFIGURATION.replace("LIMITS", str(limits)))
     return str(folder)
 
 
+def configuration(folder):
+    return folder + ".toml"
+
+
 def test_rows_least_typical_greatest(tmp_path):
-    noise, power = results.rows(run_folder(tmp_path))
+    folder = run_folder(tmp_path)
+    noise, power = results.rows(folder, configuration(folder))
     assert (noise.least, noise.typical, noise.greatest) == ("24", "27.25", "30.1")
     assert (power.least, power.typical, power.greatest) == (".", "414", ".")
     assert noise.configuration == "modulator" and noise.netlist == "extracted"
@@ -37,15 +61,24 @@ def test_rows_least_typical_greatest(tmp_path):
 def test_values_in_either_order(tmp_path):
     lines = VALUES.splitlines()
     swapped = "\n".join([lines[0], lines[3], lines[2], lines[1], lines[4]]) + "\n"
-    noise, _ = results.rows(run_folder(tmp_path, values=swapped))
+    folder = run_folder(tmp_path, values=swapped)
+    noise, _ = results.rows(folder, configuration(folder))
     assert (noise.least, noise.greatest) == ("24", "30.1")
 
 
 def test_unpaired_rows_fail(tmp_path):
+    folder = run_folder(tmp_path, values=VALUES.replace("30.1", "31.5"))
     with pytest.raises(record.RecordError, match="does not pair"):
-        results.rows(run_folder(tmp_path, values=VALUES.replace("30.1", "31.5")))
-    with pytest.raises(record.RecordError, match="rows in table.md"):
-        results.rows(run_folder(tmp_path / "more", values=VALUES + "extra,tt,1.0,,schematic\n"))
+        results.rows(folder, configuration(folder))
+    folder = run_folder(tmp_path / "other", table=TABLE.replace("| Power |", "| Supply power |"))
+    with pytest.raises(record.RecordError, match="no row of the configuration"):
+        results.rows(folder, configuration(folder))
+
+
+def test_row_without_figures_is_listed(tmp_path):
+    folder = run_folder(tmp_path, values="\n".join(VALUES.splitlines()[:4]) + "\n")
+    _, power = results.rows(folder, configuration(folder))
+    assert (power.least, power.typical, power.greatest, power.netlist) == (".", ".", ".", "")
 
 
 def test_tables_written_between_marks(tmp_path):
@@ -54,7 +87,7 @@ def test_tables_written_between_marks(tmp_path):
     datasheet = tmp_path / "datasheet.rst"
     readme.write_text("# Title\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\nafter\n")
     datasheet.write_text("Title\n\n.. results: begin\n\nold\n\n.. results: end\n\nafter\n")
-    results.write("abc1234", [folder], str(readme), str(datasheet))
+    results.write("abc1234", [folder], str(readme), str(datasheet), [configuration(folder)])
     text = readme.read_text()
     assert "old" not in text and "after" in text and "at commit abc1234" in text
     assert "| modulator | Noise at 125 C | at most 55 | 30.1 | uVrms | ss_hot | extracted |" in text
@@ -69,4 +102,4 @@ def test_missing_marks_fail(tmp_path):
     readme.write_text("no marks\n")
     datasheet.write_text(".. results: begin\n.. results: end\n")
     with pytest.raises(record.RecordError, match="expected one"):
-        results.write("abc1234", [folder], str(readme), str(datasheet))
+        results.write("abc1234", [folder], str(readme), str(datasheet), [configuration(folder)])
