@@ -224,23 +224,29 @@ Each OTA is its first stage's output current I(e), measured with the
 first-stage outputs held, into an effective Miller capacitance Cc = gm/(2 pi
 GBW). Its node m settles where the measured DC transfer v = F(e) puts it, so
 the falling gain near the rails compresses and clips the integrator, and I(e)
-saturating at the tail current slews it. The second pole p2 and, for OTA2, the
+saturating at the tail current slews it. I(e) and the inverse of F are
+monotone cubics through the measured points, so the table's step adds no
+distortion, m stops at the ends of the measured output range, and the model
+stops with an error once e leaves its measured table. The second pole p2 and, for OTA2, the
 left half-plane zero z of its Miller branch follow a fit of the open-loop gain.
 The comparator decides on v2 at the rising edge against its offset and
 hysteresis, and both DACs move after the measured clock-to-DAC delay for the
 comparator's input amplitude. Every first-DAC transition adds the measured
-transition charge. The thermal noise of every resistor (res_high_po has no
-voltage coefficient in the kit, so the resistors are linear) and each OTA's
-input noise, shaped to its .noise spectrum, are held for one period at a time
-from seeded generators. With every error switched off the model reproduces the
+transition charge. Every resistor line of n res_high_po units conducts as
+1/(1 + vc1 |x| + vc2 x² + vc3 |x|³) of its nominal, where x is the voltage
+across it divided by 2n (half the differential voltage, shared by the units)
+and vc1 to vc3 are the body coefficients of the kit's reference model, which
+the simulator's models lack. The thermal noise of every resistor and each
+OTA's input noise, shaped to its .noise spectrum, are held for one period at a
+time from seeded generators. With every error switched off the model reproduces the
 ideal loop's bitstream bit for bit (``tests/test_model.py``).
 
 7.2 Parameters
 ~~~~~~~~~~~~~~
 
 ``modulator_model`` measures every parameter itself at its corner, on the
-extracted integrator_first and the schematics of the other blocks, before it
-runs. Its blocks are listed below.
+extracted leaves, before it runs. The unit counts of each resistor line are
+read from the same netlist. Its blocks are listed below.
 
 ==========================  ====================================================  =========================
 Parameter                   Block simulation                                      Code
@@ -256,93 +262,41 @@ DAC levels                  settled DAC outputs into integrator_first and Rd2   
 Transition charge           forced decisions into integrator_first (V10 bench)    ``telemetry/transition.py``
 ==========================  ====================================================  =========================
 
-The parameters that the model measured in the runs of section 4, equal in
-both, are listed below, one column a corner, as ``modulator_model`` prints
-them. Rin carries the bench source's 1 kΩ. Noise densities are referred to the
-OTA's input (e).
+.. model: begin
+.. model: end
 
-===================================  ========  ========  ========  ========  ========
-Parameter                            tt        ss_cold   ss_hot    ff_hot    ff_cold
-===================================  ========  ========  ========  ========  ========
-Rin + source (kΩ)                    367.1     392.9     428.6     343.6     315.0
-Rd1 (kΩ)                             366.1     391.9     427.6     342.6     314.0
-C1 (pF)                              2.355     2.654     2.654     2.076     2.076
-Summing node, first (fF)             633       694       619       586       645
-Rd1 line delay (ps)                  2246      2597      2833      1943      1781
-OTA1 gm (uS)                         276.8     311.7     232.0     239.5     322.7
-OTA1 first-stage current limit (uA)  30.0      28.9      30.1      31.1      30.0
-OTA1 GBW (MHz)                       16.8      17.2      12.4      17.6      22.5
-OTA1 second pole (MHz)               20.3      37.0      14.7      12.9      28.7
-OTA1 DC gain (dB)                    71.8      71.7      71.6      71.2      72.2
-OTA1 half-gain level (V)             1.49      1.39      1.31      1.49      1.55
-OTA1 noise at 1 kHz (nV/sqrt(Hz))    48.2      43.3      55.9      54.8      42.3
-R21 (kΩ)                             355.6     380.5     415.7     332.9     304.7
-Rd2 (kΩ)                             684.3     732.2     800.0     640.7     586.4
-Rz (kΩ)                              62.5      66.9      73.0      58.5      53.6
-C2 (pF)                              1.800     2.041     2.041     1.576     1.576
-Summing node, second (fF)            54.6      59.6      57.9      50.0      51.7
-OTA2 gm (uS)                         296.3     320.9     242.9     261.6     346.2
-OTA2 first-stage current limit (uA)  33.3      31.3      32.8      35.4      34.0
-OTA2 GBW (MHz)                       47.8      46.6      34.8      46.6      63.3
-OTA2 Miller zero (MHz)               44.0      33.6      34.4      51.6      56.9
-OTA2 second pole (MHz)               136.6     179.9     110.6     89.3      168.5
-OTA2 DC gain (dB)                    62.4      62.5      61.8      57.9      62.7
-OTA2 half-gain level (V)             1.34      1.24      1.12      1.39      1.50
-OTA2 noise at 1 kHz (nV/sqrt(Hz))    131.9     119.1     157.3     153.4     115.0
-Comparator offset, sample 1 (mV)     -4.00     -3.14     -5.24     -4.82     -3.40
-Comparator hysteresis (uV)           -0.4      12.6      7.0       0.0       0.3
-Clock to DAC edge (ns)               98.39     98.69     98.53     98.21     98.27
-DAC1 levels (V)                      ±0.7976   ±0.7971   ±0.7975   ±0.7978   ±0.7975
-DAC2 levels (V)                      ±0.7985   ±0.7983   ±0.7985   ±0.7986   ±0.7985
-Transition charge (ps)               2.60      2.79      2.08      -2.25     0.91
-===================================  ========  ========  ========  ========  ========
-
-The Rd1 line delay is that of the extracted resistor units with their wiring
-into the summing node. The clock-to-DAC delay is flat within 1 ps from 1 uV to
-100 mV of comparator input, so metastability does not reach the DAC edge. The
-model measures the transition charge with 2 ns steps at reltol 1e-4 to keep
-its CPU time down, where it read 2.60 ps at tt against 2.41 ps from the
-transition bench's 0.2 ns steps at 1e-5.
+The line delays are those of the extracted resistor units with their wiring
+into the summing nodes. The model measures the transition charge with 2 ns
+steps at reltol 1e-4 to keep its CPU time down, where the transition bench
+runs 1 ns steps at 1e-5.
 
 7.3 Results
 ~~~~~~~~~~~
 
 Each corner runs three records of 65,536 periods with noise from seeds 1, 2
 and 3 and one without noise, each after 1,024 periods of settling, with a
--6 dBFS tone on bin 64 (5.000 kHz). The SNDR and SFDR rows take the worst
-seeded record. The peaks are the largest of all four records. The run is that
-of section 4 at commit 52c0760.
-
-========  =========  =========  =========  =======  =======  ==========
-Corner    SNDR (dB)  SFDR (dB)  SQNR (dB)  Peak 1   Peak 2   Swing
-                                           (V)      (V)      margin (%)
-========  =========  =========  =========  =======  =======  ==========
-tt        79.37      87.90      82.53      0.445    0.357    70.1
-ss_cold   78.46      88.77      81.42      0.387    0.310    72.2
-ss_hot    76.40      83.59      80.27      0.372    0.293    71.7
-ff_hot    78.96      87.08      82.22      0.590    0.492    60.3
-ff_cold   78.45      85.66      80.93      0.653    0.565    57.8
-========  =========  =========  =========  =======  =======  ==========
+-6 dBFS tone on bin 64 (5.000 kHz). Their figures are given with the
+parameters in section 7.2.
 
 The spectrum of the tt record with seed 1 is shown below (4-term
 Blackman-Harris window, 0 dBFS for a full-scale sine of the bitstream).
 
 .. image:: model_spectrum_tt.png
 
-In every record HD3 lies between -84 and -97 dBc and HD2 at or below
--89 dBc, each summed over the window's main lobe. No DAC edge fell past its
-period in any record.
+The picture was drawn by ``make plots`` from an earlier sign-off run, before
+every leaf was drawn.
 
 ``model_agreement`` runs the transistor modulator at +0.4 V and -0.4 V for
 320 periods from a supply ramp, and the model, without noise, from the
-transistor run's states just before rising edge 64. Both give means of 0.750
-and 0.250 over the same 256 decisions at tt, so the difference is 0 against
-the limit of 0.01.
+transistor run's states just before rising edge 64. The model_agreement row
+compares their means over the same 256 decisions, and the state_agreement row
+the first integrator's output 32 periods after that start (section 4).
 
 At the ends of the clock's duty range the model holds every row at ff_cold,
-ff_hot and ss_cold with low RC (``make crossings``, commit 99b700b,
-``doc/crossings_model.rst``). The worst case is 55 % duty at ss_cold with low
-RC, with 75.6 dB SNDR, 81.9 dB SFDR and a swing margin of 36.9 %.
+ff_hot and ss_cold with low RC (``make crossings``, commit 99b700b, before the
+other leaves were drawn, ``doc/crossings_model.rst``), and at ss_hot with every
+leaf extracted (``doc/crossings_model_extracted.rst``), where 55 % duty gives
+76.1 dB SNDR and 82.1 dB SFDR.
 
 7.4 Validation against transistor tone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -351,7 +305,8 @@ RC, with 75.6 dB SNDR, 81.9 dB SFDR and a swing margin of 36.9 %.
 tone on bin 9 of 8,192 periods after 256 of settling (noise-free, as every
 ngspice transient is), and the model over the same periods with its noise off.
 The table below is copied from ``doc/model_validation.rst`` (transistor runs at
-commit d5f6271, model runs at commit 01f09cd, the same circuit).
+commit d5f6271, model runs at commit 01f09cd, the same circuit, with only
+integrator_first drawn). It has not been run again with every leaf drawn.
 
 =======  ==========  ======  ======  =======  =======
 Corner   Source      SNDR    SFDR    HD2      HD3
@@ -468,35 +423,37 @@ are given with the results in section 4.
 10. Open items and limitations
 ------------------------------
 
-Every binding row of the specification is met at every corner (section 4),
-and ``signoff/pending`` is empty. The limits of what was run, and one budget
-that no check holds, are listed below.
+Every binding row of the specification is met at every corner (section 4)
+with every analog leaf drawn and extracted. ``signoff/pending`` lists what is
+not done yet, and the limits of what was run are listed below.
 
+- The top level that joins the leaves is hand-written SPICE with estimated
+  wire loads. The macro that places the leaves is not drawn, so no figure
+  includes the wiring between leaves.
+- The 320-period deck prints at 5 ns. It keeps the bitstream mean and the
+  power of the same deck at 0.5 ns, but not its stream or its integrator
+  peaks (``doc/deck_step.rst``), and four of the six mismatch samples at
+  0.5 ns passed their time limit, so the comparison holds two of them.
 - The transistor runs of the whole modulator (``modulator_dc``,
-  ``model_agreement`` and the tone runs) use the project's reltol of 1e-3.
-  When the comparator's threshold search was run at that tolerance while it
-  was built, the latch decision followed the time step, and the thresholds
-  after a 0 and after a 1 lay about 9 mV apart with 0.5 ns steps, against less
-  than 1 uV at 1e-4, where the comparator's characterisation now runs. The
-  tone run at 1e-4 (``make tone-fine``) has not finished within the time given
-  to it.
-- At tt the transistor tone run's second harmonic is 8.9 dB above the
-  model's (section 7.4), so one even-order error is not yet in the model.
-- Magic extracts integrator_first with its capacitance only, so the wiring's
+  ``modulator_wake``, ``model_agreement`` and the tone runs) use the
+  project's reltol of 1e-3. At that tolerance the comparator's threshold
+  search showed about 9 mV of numerical hysteresis with 0.5 ns steps, so the
+  comparator's characterisation runs at 1e-4 and the transition bench at
+  1e-5.
+- The transistor tone runs of ``doc/tone_runs.rst`` and the model validation
+  of ``doc/model_validation.rst`` were made before the second integrator, the
+  comparator, the DAC and the bias block were drawn, and have not been run
+  again.
+- Magic extracts every leaf with its capacitance only, so the wiring's
   resistance is not in any extracted figure.
 - The comparator's offset in the model is that of one fixed mismatch sample
   (sample 1), and the model's OTAs are nominal. The mean at +0.4 V over
   mismatch is a transistor row of its own.
-- The model treats a decision on an input below 1 uV, the smallest level of
-  the comparator's delay curve, as taken on time. Down to 1 uV the
-  clock-to-DAC delay stays within 1 ps of its value at 100 mV at every corner
-  (section 7.2).
+- The model takes the body voltage coefficients of res_high_po and leaves out
+  those of its heads.
 - Thermal noise in ngspice's transient is absent, so noise figures are .noise
   estimates of the first integrator and the model's seeded noise.
-- ``modulator_model`` took 153 CPU-s at tt when run alone with the code of
-  commit 01f09cd, against a budget of 120: about 35 s for both OTAs, 50 s for
-  the comparator's three transients, 45 s for the transition charge and 20 s
-  for the four records. The budget is not met. Each of the DC transfer's
-  points needs gmin stepping in the kit's hsa compatibility mode, which took
-  65 s of the OTA characterisation before its step was widened to 30 mV.
-  Without that mode a point needs it about once in forty.
+- The drawn comparator's clock-to-Q delay at 1 mV is about 1.8 times its
+  schematic's, mostly from the clock wiring between the buffer and the
+  StrongARM. The model measures it at every corner, so the loop's excess delay
+  includes it.

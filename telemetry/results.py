@@ -128,6 +128,105 @@ def restructured(all_rows, commit):
     return lines
 
 
+# ------------------------------------------------------------------------------
+# Model tables
+# ------------------------------------------------------------------------------
+
+MODEL_MARKS = (".. model: begin", ".. model: end")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+
+# printed name, label, format
+PARAMETERS = (
+    ("first_input_kohm", "Rin + source (kΩ)", "{:.1f}"),
+    ("first_dac_kohm", "Rd1 (kΩ)", "{:.1f}"),
+    ("first_capacitance_pf", "C1 (pF)", "{:.3f}"),
+    ("first_summing_ff", "Summing node, first (fF)", "{:.0f}"),
+    ("first_dac_delay_ps", "Rd1 line delay (ps)", "{:.0f}"),
+    ("first_transconductance_us", "OTA1 gm (uS)", "{:.1f}"),
+    ("first_tail_ua", "OTA1 first-stage current limit (uA)", "{:.1f}"),
+    ("first_gbw_mhz", "OTA1 GBW (MHz)", "{:.1f}"),
+    ("first_second_pole_mhz", "OTA1 second pole (MHz)", "{:.1f}"),
+    ("first_dc_gain_db", "OTA1 DC gain (dB)", "{:.1f}"),
+    ("first_half_gain_v", "OTA1 half-gain level (V)", "{:.2f}"),
+    ("first_noise_1khz_nv", "OTA1 noise at 1 kHz (nV/sqrt(Hz))", "{:.1f}"),
+    ("second_input_kohm", "R21 (kΩ)", "{:.1f}"),
+    ("second_dac_kohm", "Rd2 (kΩ)", "{:.1f}"),
+    ("second_zero_kohm", "Rz (kΩ)", "{:.1f}"),
+    ("second_capacitance_pf", "C2 (pF)", "{:.3f}"),
+    ("second_summing_ff", "Summing node, second (fF)", "{:.0f}"),
+    ("second_dac_delay_ps", "Rd2 line delay (ps)", "{:.0f}"),
+    ("second_transconductance_us", "OTA2 gm (uS)", "{:.1f}"),
+    ("second_tail_ua", "OTA2 first-stage current limit (uA)", "{:.1f}"),
+    ("second_gbw_mhz", "OTA2 GBW (MHz)", "{:.1f}"),
+    ("second_zero_mhz", "OTA2 Miller zero (MHz)", "{:.1f}"),
+    ("second_second_pole_mhz", "OTA2 second pole (MHz)", "{:.1f}"),
+    ("second_dc_gain_db", "OTA2 DC gain (dB)", "{:.1f}"),
+    ("second_half_gain_v", "OTA2 half-gain level (V)", "{:.2f}"),
+    ("second_noise_1khz_nv", "OTA2 noise at 1 kHz (nV/sqrt(Hz))", "{:.1f}"),
+    ("comparator_offset_mv", "Comparator offset, sample 1 (mV)", "{:.2f}"),
+    ("comparator_delay_1mv_ns", "Clock to DAC edge at 1 mV (ns)", "{:.2f}"),
+    ("dac1_zero_v", "DAC1 level (V)", "±{:.4f}"),
+    ("dac2_zero_v", "DAC2 level (V)", "±{:.4f}"),
+    ("transition_charge_ps", "Transition charge (ps)", "{:.2f}"),
+    ("resistor_hd3_dbc", "HD3 of the resistors alone (dBc)", "{:.1f}"),
+    ("linear_hd3_dbc", "HD3 with linear resistors (dBc)", "{:.1f}"),
+)
+
+_RECORD = re.compile(r"^# record (\w+): SNDR ([-0-9.]+) dB, SFDR ([-0-9.]+) dB, HD2 ([-0-9.]+) dBc, "
+                     r"HD3 ([-0-9.]+) dBc, peaks ([-0-9.]+) and ([-0-9.]+) V")
+
+
+def model_log(folder, corner):
+    """Printed figures and records of one corner's modulator_model run."""
+    path = os.path.join(folder, "spec", "modulator_model", corner, "command.log")
+    with open(path) as handle:
+        text = handle.read()
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            if match.group(1) in figures:
+                raise RecordError(f"{path}: {match.group(1)} printed twice")
+            figures[match.group(1)] = float(match.group(2))
+    records = {match.group(1): match.groups()[1:] for match in map(_RECORD.match, text.splitlines()) if match}
+    missing = [name for name, _, _ in PARAMETERS if name not in figures]
+    if missing or set(records) != {"1", "2", "3", "off"}:
+        raise RecordError(f"{path}: incomplete (missing {', '.join(missing) or 'records'})")
+    return figures, records
+
+
+def model_tables(folder, commit):
+    logs = {corner: model_log(folder, corner) for corner in CORNERS}
+
+    def simple(header, rows):
+        widths = [max(len(str(line[k])) for line in [header] + rows) for k in range(len(header))]
+        rule = "  ".join("=" * width for width in widths)
+        text = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+        text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in rows]
+        return text + [rule]
+
+    lines = [f"The parameters that ``modulator_model`` measured in the sign-off run at commit {commit} are "
+             "listed below, one column a corner, as it prints them. Rin carries the bench source's 1 kΩ. "
+             "Noise densities are referred to the OTA's input (e).", ""]
+    lines += simple(["Parameter", *CORNERS],
+                    [[label] + [form.format(logs[corner][0][name]) for corner in CORNERS]
+                     for name, label, form in PARAMETERS])
+    lines += ["", "The records of the same run are listed below. The SNDR and SFDR rows take the worst "
+              "seeded record, and the peaks are the largest of all four records.", ""]
+    rows = []
+    for corner in CORNERS:
+        figures, records = logs[corner]
+        seeded = [records[seed] for seed in ("1", "2", "3")]
+        peaks = [max(float(record[4]) for record in records.values()),
+                 max(float(record[5]) for record in records.values())]
+        rows.append([corner, f"{min(float(r[0]) for r in seeded):.2f}", f"{min(float(r[1]) for r in seeded):.2f}",
+                     f"{float(records['off'][0]):.2f}", f"{peaks[0]:.3f}", f"{peaks[1]:.3f}",
+                     f"{figures['swing_margin_pct']:.1f}"])
+    lines += simple(["Corner", "SNDR (dB)", "SFDR (dB)", "SQNR (dB)", "Peak 1 (V)", "Peak 2 (V)",
+                     "Swing margin (%)"], rows)
+    return lines
+
+
 def replace_between(text, marks, lines, path):
     begin, end = marks
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
@@ -141,13 +240,20 @@ def write(commit, folders, readme=README, datasheet=DATASHEET, configurations=No
     configurations = configurations or [None] * len(folders)
     all_rows = [row for folder, configuration in zip(folders, configurations)
                 for row in rows(folder, configuration)]
-    for path, marks, lines in ((readme, README_MARKS, markdown(all_rows, commit)),
-                               (datasheet, DATASHEET_MARKS, restructured(all_rows, commit))):
-        with open(path) as handle:
-            text = handle.read()
-        text = replace_between(text, marks, lines, path)
-        with open(path, "w") as handle:
-            handle.write(text)
+    with open(readme) as handle:
+        text = handle.read()
+    with open(readme, "w") as handle:
+        handle.write(replace_between(text, README_MARKS, markdown(all_rows, commit), readme))
+
+    with open(datasheet) as handle:
+        text = handle.read()
+    text = replace_between(text, DATASHEET_MARKS, restructured(all_rows, commit), datasheet)
+    modulators = [folder for folder in folders if os.path.basename(os.path.normpath(folder)) == "modulator"]
+    if len(modulators) != 1:
+        raise RecordError("the run folders must hold the modulator's once, for the model tables")
+    text = replace_between(text, MODEL_MARKS, model_tables(modulators[0], commit), datasheet)
+    with open(datasheet, "w") as handle:
+        handle.write(text)
 
 
 def main(argv):

@@ -2,6 +2,8 @@
 # test_results.py   results tables of the README and datasheet
 # ------------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from telemetry import record, results
@@ -81,18 +83,53 @@ def test_row_without_figures_is_listed(tmp_path):
     assert (power.least, power.typical, power.greatest, power.netlist) == (".", ".", ".", "")
 
 
+def model_logs(folder, corners=results.CORNERS, worst_seed="2"):
+    for index, corner in enumerate(corners):
+        path = os.path.join(folder, "spec", "modulator_model", corner)
+        os.makedirs(path)
+        lines = [f"{name} = {10.0 + index}" for name, _, _ in results.PARAMETERS]
+        lines.append(f"swing_margin_pct = {60.0 + index}")
+        for seed in ("1", "2", "3", "off"):
+            sndr = 75.0 + index if seed == worst_seed else 80.0
+            lines.append(f"# record {seed}: SNDR {sndr} dB, SFDR 85.0 dB, HD2 -95.0 dBc, HD3 -85.0 dBc, "
+                         f"peaks {0.4 + (0.1 if seed == 'off' else 0)} and 0.3 V, late edges 0")
+        with open(os.path.join(path, "command.log"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("worst_seed", ["1", "3"])
+def test_model_tables(tmp_path, worst_seed):
+    folder = str(tmp_path / "modulator")
+    model_logs(folder, worst_seed=worst_seed)
+    lines = results.model_tables(folder, "abc1234")
+    text = "\n".join(lines)
+    assert "at commit abc1234" in text
+    row = next(line for line in lines if line.startswith("ss_cold"))
+    assert row.split()[1] == "76.00" and row.split()[4] == "0.500" and row.split()[-1] == "61.0"
+
+
+def test_model_tables_refuse_a_missing_corner(tmp_path):
+    folder = str(tmp_path / "modulator")
+    model_logs(folder, corners=results.CORNERS[:4])
+    with pytest.raises(OSError):
+        results.model_tables(folder, "abc1234")
+
+
 def test_tables_written_between_marks(tmp_path):
     folder = run_folder(tmp_path)
+    model_logs(folder)
     readme = tmp_path / "README.md"
     datasheet = tmp_path / "datasheet.rst"
     readme.write_text("# Title\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\nafter\n")
-    datasheet.write_text("Title\n\n.. results: begin\n\nold\n\n.. results: end\n\nafter\n")
+    datasheet.write_text("Title\n\n.. results: begin\n\nold\n\n.. results: end\n\n"
+                         ".. model: begin\n.. model: end\n\nafter\n")
     results.write("abc1234", [folder], str(readme), str(datasheet), [configuration(folder)])
     text = readme.read_text()
     assert "old" not in text and "after" in text and "at commit abc1234" in text
     assert "| modulator | Noise at 125 C | at most 55 | 30.1 | uVrms | ss_hot | extracted |" in text
     sheet = datasheet.read_text()
-    assert "Noise at 125 C" in sheet and "27.25" in sheet and "old" not in sheet
+    assert "Noise at 125 C" in sheet and "27.25" in sheet and "\nold\n" not in sheet
+    assert "OTA1 GBW (MHz)" in sheet
 
 
 def test_missing_marks_fail(tmp_path):
