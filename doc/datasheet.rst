@@ -123,8 +123,8 @@ Contributor                                   Typical           Worst corner    
 ============================================  ================  =====================  ==============================
 First integrator (Rin, Rd1, OTA1), 125 C      29.1 uVrms        30.4 uVrms (ss)        noise_first, extracted
 Second stage, referred to the input, 125 C    1.3 uVrms         .                      ``make sizing``
-Quantisation, noise-free model record         21.1 uVrms        27.4 uVrms (ss_hot)    modulator_model, sqnr_db
-All, worst of three seeded model records      30.4 uVrms        42.8 uVrms (ss_hot)    modulator_model, sndr_db
+Quantisation, noise-free model record         section 7.2       section 7.2            modulator_model, sqnr_db
+All, worst of three seeded model records      section 7.2       section 7.2            modulator_model, sndr_db
 ============================================  ================  =====================  ==============================
 
 The input-referred noise density of integrator_first at tt and 27 C, from the
@@ -134,18 +134,18 @@ the thermal floor is the resistors'.
 
 .. image:: noise_first_tt.png
 
-The model's records take each resistor's noise at the corner's own
-temperature, so at tt (27 C) they hold less thermal noise than the 125 C row
-above. The worst model SNDR, 76.4 dB at ss_hot, is 6.4 dB above the
-specification's limit of 70 dB and 2.4 dB above its stretch goal.
+The first row is that of the sign-off run of section 4. The model's records
+take each resistor's noise at the corner's own temperature, so at tt (27 C)
+they hold less thermal noise than the 125 C row above. A noise of N uVrms
+against the 0.283 Vrms tone reads as an SNR of 20 log10(0.283 / N) dB, which
+gives the model's SQNR and SNDR of section 7.2 in these terms.
 
 5.2 Power
 ~~~~~~~~~
 
-The modulator draws 414 uW at tt against a limit of 1700 uW
-(``modulator_dc``, commit a7ef437). The figure counts the supply, both
-references, VCM and the bias input over the last 256 of 320 periods at
-+0.4 V, read at the pins. The blocks' shares were not measured apart, and no
+The power row of section 4 (``modulator_dc`` at tt, limit 1700 uW) counts
+the supply, both references, VCM and the bias input over the last 256 of 320
+periods at +0.4 V, read at the pins. The blocks' shares were not measured apart, and no
 per-block current is quoted.
 
 5.3 Power-down and wake-up
@@ -407,8 +407,10 @@ The feedback DAC's switch pairs and drivers are mirrored about one centre
 line, with gate tracks of equal length from each of the four gated drivers.
 VREFP and VREFN have a strap on each side, under 15 Ω. The bias block draws
 MREF, MOUT1 and MOUT2 as two units each, crossed over two rows with a dummy at
-each row end, and its power-down switches above them. The areas of every leaf
-are given with the results in section 4.
+each row end, and its power-down switches above them.
+
+.. areas: begin
+.. areas: end
 
 .. image:: layout_integrator_first.png
 

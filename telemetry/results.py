@@ -10,6 +10,7 @@ build/signoff/modulator of a clean-clone CI run). COMMIT names that run. Each
 folder's rows are named through signoff/FOLDER.toml and the files it includes.
 """
 
+import json
 import os
 import re
 import sys
@@ -227,6 +228,29 @@ def model_tables(folder, commit):
     return lines
 
 
+AREA_MARKS = (".. areas: begin", ".. areas: end")
+
+
+def areas(folders, commit):
+    """Each drawn leaf's area, from the report.json of its own configuration."""
+    found = {}
+    for folder in folders:
+        with open(os.path.join(folder, "report.json")) as handle:
+            figures = json.load(handle).get("figures", {})
+        cell = os.path.basename(os.path.normpath(folder))
+        if f"{cell}.area_um2" in figures:
+            found[cell] = figures[f"{cell}.area_um2"]
+    if not found:
+        raise RecordError("no drawn leaf's area in the reports")
+    lines = [f"The area of each drawn leaf, as its own sign-off at commit {commit} reports it, is listed "
+             "below.", ""]
+    width = max(len(cell) for cell in found)
+    rule = "=" * max(width, 4) + "  " + "=" * 11
+    lines += [rule, "Leaf".ljust(max(width, 4)) + "  Area (µm²)", rule]
+    lines += [cell.ljust(max(width, 4)) + f"  {found[cell]:,.0f}" for cell in sorted(found)]
+    return lines + [rule]
+
+
 def replace_between(text, marks, lines, path):
     begin, end = marks
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
@@ -252,6 +276,7 @@ def write(commit, folders, readme=README, datasheet=DATASHEET, configurations=No
     if len(modulators) != 1:
         raise RecordError("the run folders must hold the modulator's once, for the model tables")
     text = replace_between(text, MODEL_MARKS, model_tables(modulators[0], commit), datasheet)
+    text = replace_between(text, AREA_MARKS, areas(folders, commit), datasheet)
     with open(datasheet, "w") as handle:
         handle.write(text)
 

@@ -122,8 +122,14 @@ def test_tables_written_between_marks(tmp_path):
     datasheet = tmp_path / "datasheet.rst"
     readme.write_text("# Title\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\nafter\n")
     datasheet.write_text("Title\n\n.. results: begin\n\nold\n\n.. results: end\n\n"
-                         ".. model: begin\n.. model: end\n\nafter\n")
-    results.write("abc1234", [folder], str(readme), str(datasheet), [configuration(folder)])
+                         ".. model: begin\n.. model: end\n\n.. areas: begin\n.. areas: end\n\nafter\n")
+    leaf = run_folder(tmp_path, name="bias")
+    with open(os.path.join(leaf, "report.json"), "w") as handle:
+        handle.write('{"figures": {"bias.area_um2": 1308.6, "other.wiring_fF": 2}}')
+    (tmp_path / "modulator" / "report.json").write_text('{"figures": {}}')
+    lines = results.areas([leaf, folder], "abc1234")
+    assert any(line.startswith("bias") and line.endswith("1,309") for line in lines)
+    results.write("abc1234", [folder, leaf], str(readme), str(datasheet), [configuration(folder), configuration(leaf)])
     text = readme.read_text()
     assert "old" not in text and "after" in text and "at commit abc1234" in text
     assert "| modulator | Noise at 125 C | at most 55 | 30.1 | uVrms | ss_hot | extracted |" in text
