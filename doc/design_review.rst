@@ -298,12 +298,18 @@ table gives each with its fix and the test or run that covers it.
        the machine was shared, because the 0.5 ns print step of ``.tran`` also
        capped the simulator's internal step over the whole 62.9 us.
      - serious
-     - modulator_dc and modulator_wake print at 5 ns. The tone runs keep
-       0.5 ns, where a coarse step cost 6.5 dB of SNDR. Every bench's time-out
-       is at least twice its CPU time measured on a busy machine.
-     - ``make deck-step`` (``doc/deck_step.rst``): the stream, both integrator
-       peaks, the mean and the power at 5 ns beside 0.5 ns at every corner and
-       mismatch sample; the CPU-time table of the README.
+     - modulator_dc and modulator_wake print at 5 ns and solve with KLU, and
+       the transition bench runs 1 ns steps with KLU, which read its term
+       within 0.02 ps of the 0.2 ns runs. The tone runs keep 0.5 ns, where a
+       coarse step cost 6.5 dB of SNDR. Every bench's time-out is at least
+       twice its CPU time measured on a busy machine. At 5 ns the mean agreed
+       with 0.5 ns at every corner and in every sample that finished, but for
+       one decision in one sample, and the power within 0.06 %, while the
+       streams part in the first cycles and the peaks differ by up to 0.26 V,
+       so the 5 ns deck is taken for its mean and power only.
+     - ``make deck-step`` (``doc/deck_step.rst``; four of the six mismatch
+       samples at 0.5 ns passed their time limit and stand in
+       ``signoff/pending``); the CPU-time table of the README.
    * - W2
      - Quoted model figures came from an older commit, and the model's SFDR
        moved by 1.4 dB with the OTA transfer's sweep step alone.
@@ -392,9 +398,10 @@ table gives each with its fix and the test or run that covers it.
    * - P1
      - CI could not hold the drawn core as first planned.
      - serious
-     - The 320-period runs print at 5 ns, the wake-up runs at tt only and
-       the idle current at tt and ff_hot. The CPU time of CI beside the
-       signed-off commit's is in the README.
+     - The 320-period runs print at 5 ns with KLU, the transition bench runs
+       1 ns steps with KLU, the wake-up is held at tt only and the idle
+       current at tt and ff_hot. The CPU time of CI beside the signed-off
+       commit's is in the README.
      - The clean-clone CI runs recorded in the README.
    * - P2
      - Drawing integrator_second would hide both circuit faults, which
@@ -417,6 +424,9 @@ table gives each with its fix and the test or run that covers it.
      - EN entered the bias, comparator and DAC schematics before they were
        drawn, the DAC with four gated drive nets (QN, QBN, QP, QBP). The
        transition row was run on the new schematics first (2.88 ps at tt).
+       With every leaf drawn it rose to 14.02 ps at ss_cold, over its 14 ps
+       bound, and the comparator's output pull-ups were widened to bring it
+       back (``doc/failures/comparator.rst``, section 6).
      - Rows idle_current, idle_current_hot and wake_cycles of
        ``signoff/modulator.toml``.
    * - P5
