@@ -17,82 +17,6 @@ load bias
 source [file join $root layout common.tcl]
 
 # ------------------------------------------------------------------------------
-# Single-finger bands
-# ------------------------------------------------------------------------------
-#
-# Every device is its own single-finger generator cell with its gate contact on
-# top only. Its two strips drop on metal1 to metal2 tracks under the band, its
-# gate rises to metal2 tracks over it. The generator puts the diffusion centre
-# 0.155 um (nfet) or 0.18 um (pfet) under the cell origin, and the pfet's origin
-# 0.085 um over its bounding-box centre.
-
-proc band {bottom kind sdslots gslots devices} {
-    global TRACK
-    set count [llength $sdslots]
-    set floor [expr {$bottom + 0.5 + ($count - 1) * 0.7 + 0.6}]
-    set widest 0
-    foreach device $devices {
-        set widest [expr {max($widest, [lindex $device 2])}]
-    }
-    set pad  [expr {$kind eq "n" ? 0.275 : 0.32}]
-    set base [expr {$floor + $widest + $pad + 0.7}]
-    array set pins {}
-
-    foreach device $devices {
-        lassign $device name model w l x left right gate
-        set centre [expr {$floor + $w / 2.0}]
-        if {$kind eq "n"} {
-            set y [expr {$centre + 0.155}]
-        } else {
-            set y [expr {$centre + 0.18 - 0.085}]
-        }
-        place $name sky130::sky130_fd_pr__$model \
-            [list w $w l $l nf 1 guard 0 topc 1 botc 0] $x $y
-        set offset [expr {$l / 2.0 + 0.145}]
-        foreach net [list $left $right] sx [list [expr {$x - $offset}] [expr {$x + $offset}]] {
-            set k [lsearch -exact $sdslots $net]
-            if {$k < 0} { error "$name: no track slot for $net" }
-            set ty [expr {$bottom + 0.5 + $k * 0.7}]
-            vline metal1 $sx $ty $centre 0.2
-            via1 $sx $ty
-            lappend pins(sd,$net) $sx
-        }
-        set k [lsearch -exact $gslots $gate]
-        if {$k < 0} { error "$name: no gate slot for $gate" }
-        set ty [expr {$base + $k * 0.8}]
-        set padc [expr {$centre + $w / 2.0 + $pad}]
-        vline metal1 $x $padc $ty 0.26
-        via1 $x $ty
-        lappend pins(g,$gate) $x
-    }
-
-    foreach key [array names pins] {
-        lassign [split $key ,] group net
-        if {$group eq "sd"} {
-            set ty [expr {$bottom + 0.5 + [lsearch -exact $sdslots $net] * 0.7}]
-        } else {
-            set ty [expr {$base + [lsearch -exact $gslots $net] * 0.8}]
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$pins($key)] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$pins($key)] + 0.2}]
-        hline metal2 $x1 $x2 $ty 0.4
-        lappend TRACK($net) [list $ty $x1 $x2]
-    }
-    return [expr {$base + ([llength $gslots] - 1) * 0.8 + 0.5}]
-}
-
-# tap strip with its metal1 tied up to a metal2 track of the same net
-proc rail {kind net x1 x2 y} {
-    global TRACK
-    tap $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] 0.8
-    hline metal2 $x1 $x2 $y 0.4
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
-        via1 $x $y
-    }
-    lappend TRACK($net) [list $y $x1 $x2]
-}
-
-# ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
 #
@@ -127,35 +51,35 @@ proc unit_row {suffix order} {
 }
 
 set vss_y 0.0
-rail p VSS $west $east $vss_y
+tap_rail p VSS $west $east $vss_y
 set slots {VSS IB1 IBIAS IB2}
 set gates {G IBIAS VSS}
-set top [band 0.5 n $slots $gates [unit_row A {
+set top [finger_band 0.5 n $slots $gates [unit_row A {
     D {MOUT1 IB1 G} {MREF IBIAS IBIAS} {MOUT2 IB2 G} D}]]
-rail p VSS $west $east [expr {$top + 0.6}]
-set top [band [expr {$top + 1.1}] n $slots $gates [unit_row B {
+tap_rail p VSS $west $east [expr {$top + 0.6}]
+set top [finger_band [expr {$top + 1.1}] n $slots $gates [unit_row B {
     D {MOUT2 IB2 G} {MREF IBIAS IBIAS} {MOUT1 IB1 G} D}]]
-rail p VSS $west $east [expr {$top + 0.6}]
+tap_rail p VSS $west $east [expr {$top + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Power-down switches
 # ------------------------------------------------------------------------------
 
-set top [band [expr {$top + 1.1}] n {VSS G IBIAS ENB} {EN ENB} {
+set top [finger_band [expr {$top + 1.1}] n {VSS G IBIAS ENB} {EN ENB} {
     {MPASS nfet_01v8 1   0.15 3.0 IBIAS G   EN}
     {MGOFF nfet_01v8 1   0.15 6.0 G     VSS ENB}
     {MENN  nfet_01v8 0.5 0.15 9.0 ENB   VSS EN}}]
-rail p VSS $west $east [expr {$top + 0.6}]
+tap_rail p VSS $west $east [expr {$top + 0.6}]
 
 set well_y [expr {$top + 1.6}]
 set vdd_y  [expr {$well_y + 0.9}]
-rail n VDD $west $east $vdd_y
-set top [band [expr {$vdd_y + 0.5}] p {VDD IB1 IB2 ENB} {EN} {
+tap_rail n VDD $west $east $vdd_y
+set top [finger_band [expr {$vdd_y + 0.5}] p {VDD IB1 IB2 ENB} {EN} {
     {MOFF1 pfet_01v8 1 0.15 3.0 VDD IB1 EN}
     {MOFF2 pfet_01v8 1 0.15 6.0 VDD IB2 EN}
     {MENP  pfet_01v8 1 0.15 9.0 VDD ENB EN}}]
 set vdd_top [expr {$top + 0.6}]
-rail n VDD $west $east $vdd_top
+tap_rail n VDD $west $east $vdd_top
 rect nwell [expr {$west - 0.4}] $well_y [expr {$east + 0.4}] [expr {$vdd_top + 0.7}]
 
 # ------------------------------------------------------------------------------

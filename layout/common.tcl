@@ -298,7 +298,9 @@ proc tap_bands {kind bands bottom} {
 # tied down to the VSS rail. Chains run from their leftmost unit to their
 # rightmost, linked alternately over the top and under the bottom on one metal2
 # level a chain. Both ends of a chain of even length come out at the bottom,
-# on the levels below the links.
+# on the levels below the links. A chain of odd length leaves its last unit at
+# the top, on terminal levels above the links. levels gives each end net its
+# terminal level, counted away from the row on its own side.
 
 set rpitch 0.83
 
@@ -339,16 +341,22 @@ proc res_row {name l x0 y pattern chains levels} {
             hline metal2 [expr {$xa - 0.2}] [expr {$xb + 0.2}] $ly 0.4
         }
         lassign $nets first last
-        lappend ends $first [lindex $units 0] $last [lindex $units end]
+        set side [expr {[llength $units] % 2 ? "top" : "bottom"}]
+        lappend ends $first [lindex $units 0] bottom $last [lindex $units end] $side
         incr index
     }
 
     # chain ends on the terminal levels
     set result {}
-    foreach {net unit} $ends {
+    foreach {net unit side} $ends {
         set xu [expr {$x0 + $unit * $rpitch}]
-        set ly [expr {$botlevel - ($index + [dict get $levels $net]) * 0.8}]
-        vline metal1 $xu $bottom $ly 0.25
+        if {$side eq "bottom"} {
+            set ly [expr {$botlevel - ($index + [dict get $levels $net]) * 0.8}]
+            vline metal1 $xu $bottom $ly 0.25
+        } else {
+            set ly [expr {$toplevel + ($index + [dict get $levels $net]) * 0.8}]
+            vline metal1 $xu $top $ly 0.25
+        }
         via1 $xu $ly
         dict lappend result $net [list $xu $ly]
     }
@@ -369,4 +377,95 @@ proc gather {points x} {
     set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x) + 0.2}]
     hline metal2 $x1 $x2 $y 0.4
     return $y
+}
+
+# ------------------------------------------------------------------------------
+# Single-finger bands
+# ------------------------------------------------------------------------------
+#
+# Every device is its own single-finger generator cell with its gate contact on
+# top only. Its two strips drop on metal1 to metal2 tracks under the band, its
+# gate rises to metal2 tracks over it. The generator puts the diffusion centre
+# 0.155 um (nfet) or 0.18 um (pfet) under the cell origin, and the pfet's origin
+# 0.085 um over its bounding-box centre. A slot "A|B" is one track level shared by two nets that never meet
+# in x (the two halves of a mirrored pair). Gate tracks are drawn at least as
+# wide as span, so that every gate net of a band carries the same metal.
+
+proc slot_of {slots net} {
+    set k 0
+    foreach slot $slots {
+        if {$net in [split $slot |]} { return $k }
+        incr k
+    }
+    return -1
+}
+
+proc finger_band {bottom kind sdslots gslots devices {span {}}} {
+    global TRACK
+    set count [llength $sdslots]
+    set floor [expr {$bottom + 0.5 + ($count - 1) * 0.7 + 0.6}]
+    set widest 0
+    foreach device $devices {
+        set widest [expr {max($widest, [lindex $device 2])}]
+    }
+    set pad  [expr {$kind eq "n" ? 0.275 : 0.32}]
+    set base [expr {$floor + $widest + $pad + 0.7}]
+    array set pins {}
+
+    foreach device $devices {
+        lassign $device name model w l x left right gate
+        set centre [expr {$floor + $w / 2.0}]
+        if {$kind eq "n"} {
+            set y [expr {$centre + 0.155}]
+        } else {
+            set y [expr {$centre + 0.18 - 0.085}]
+        }
+        place $name sky130::sky130_fd_pr__$model \
+            [list w $w l $l nf 1 guard 0 topc 1 botc 0] $x $y
+        set offset [expr {$l / 2.0 + 0.145}]
+        foreach net [list $left $right] sx [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+            set k [slot_of $sdslots $net]
+            if {$k < 0} { error "$name: no track slot for $net" }
+            set ty [expr {$bottom + 0.5 + $k * 0.7}]
+            vline metal1 $sx $ty $centre 0.2
+            via1 $sx $ty
+            lappend pins(sd,$net) $sx
+        }
+        set k [slot_of $gslots $gate]
+        if {$k < 0} { error "$name: no gate slot for $gate" }
+        set ty [expr {$base + $k * 0.8}]
+        set padc [expr {$centre + $w / 2.0 + $pad}]
+        vline metal1 $x $padc $ty 0.26
+        via1 $x $ty
+        lappend pins(g,$gate) $x
+    }
+
+    foreach key [array names pins] {
+        lassign [split $key ,] group net
+        set x1 [expr {[tcl::mathfunc::min {*}$pins($key)] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$pins($key)] + 0.2}]
+        if {$group eq "sd"} {
+            set ty [expr {$bottom + 0.5 + [slot_of $sdslots $net] * 0.7}]
+        } else {
+            set ty [expr {$base + [slot_of $gslots $net] * 0.8}]
+            if {[llength $span]} {
+                set x1 [expr {min($x1, [lindex $span 0])}]
+                set x2 [expr {max($x2, [lindex $span 1])}]
+            }
+        }
+        hline metal2 $x1 $x2 $ty 0.4
+        lappend TRACK($net) [list $ty $x1 $x2]
+    }
+    return [expr {$base + ([llength $gslots] - 1) * 0.8 + 0.5}]
+}
+
+# tap strip with its metal1 tied up to a metal2 track of the same net
+proc tap_rail {kind net x1 x2 y} {
+    global TRACK
+    tap $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] 0.8
+    hline metal2 $x1 $x2 $y 0.4
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
+        via1 $x $y
+    }
+    lappend TRACK($net) [list $y $x1 $x2]
 }

@@ -16,95 +16,6 @@ load feedback_dac
 
 source [file join $root layout common.tcl]
 
-# ------------------------------------------------------------------------------
-# Single-finger bands
-# ------------------------------------------------------------------------------
-#
-# As in bias.tcl: one generator cell a device, gate contact on top only, strips
-# dropped on metal1 to metal2 tracks under the band and gates raised to tracks
-# over it. A slot "A|B" is one track level shared by two nets that never meet
-# in x (the two halves of a mirrored pair). Gate tracks are drawn at least as
-# wide as span, so that every gate net of a band carries the same metal.
-
-proc slot_of {slots net} {
-    set k 0
-    foreach slot $slots {
-        if {$net in [split $slot |]} { return $k }
-        incr k
-    }
-    return -1
-}
-
-proc band {bottom kind sdslots gslots devices {span {}}} {
-    global TRACK
-    set count [llength $sdslots]
-    set floor [expr {$bottom + 0.5 + ($count - 1) * 0.7 + 0.6}]
-    set widest 0
-    foreach device $devices {
-        set widest [expr {max($widest, [lindex $device 2])}]
-    }
-    set pad  [expr {$kind eq "n" ? 0.275 : 0.32}]
-    set base [expr {$floor + $widest + $pad + 0.7}]
-    array set pins {}
-
-    foreach device $devices {
-        lassign $device name model w l x left right gate
-        set centre [expr {$floor + $w / 2.0}]
-        if {$kind eq "n"} {
-            set y [expr {$centre + 0.155}]
-        } else {
-            set y [expr {$centre + 0.18 - 0.085}]
-        }
-        place $name sky130::sky130_fd_pr__$model \
-            [list w $w l $l nf 1 guard 0 topc 1 botc 0] $x $y
-        set offset [expr {$l / 2.0 + 0.145}]
-        foreach net [list $left $right] sx [list [expr {$x - $offset}] [expr {$x + $offset}]] {
-            set k [slot_of $sdslots $net]
-            if {$k < 0} { error "$name: no track slot for $net" }
-            set ty [expr {$bottom + 0.5 + $k * 0.7}]
-            vline metal1 $sx $ty $centre 0.2
-            via1 $sx $ty
-            lappend pins(sd,$net) $sx
-        }
-        set k [slot_of $gslots $gate]
-        if {$k < 0} { error "$name: no gate slot for $gate" }
-        set ty [expr {$base + $k * 0.8}]
-        set padc [expr {$centre + $w / 2.0 + $pad}]
-        vline metal1 $x $padc $ty 0.26
-        via1 $x $ty
-        lappend pins(g,$gate) $x
-    }
-
-    foreach key [array names pins] {
-        lassign [split $key ,] group net
-        set x1 [expr {[tcl::mathfunc::min {*}$pins($key)] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$pins($key)] + 0.2}]
-        if {$group eq "sd"} {
-            set ty [expr {$bottom + 0.5 + [slot_of $sdslots $net] * 0.7}]
-        } else {
-            set ty [expr {$base + [slot_of $gslots $net] * 0.8}]
-            if {[llength $span]} {
-                set x1 [expr {min($x1, [lindex $span 0])}]
-                set x2 [expr {max($x2, [lindex $span 1])}]
-            }
-        }
-        hline metal2 $x1 $x2 $ty 0.4
-        lappend TRACK($net) [list $ty $x1 $x2]
-    }
-    return [expr {$base + ([llength $gslots] - 1) * 0.8 + 0.5}]
-}
-
-# tap strip with its metal1 tied up to a metal2 track of the same net
-proc rail {kind net x1 x2 y} {
-    global TRACK
-    tap $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] 0.8
-    hline metal2 $x1 $x2 $y 0.4
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
-        via1 $x $y
-    }
-    lappend TRACK($net) [list $y $x1 $x2]
-}
-
 # the QB half of a row: x and strips mirrored, names and nets mapped
 proc mirrored {devices names nets} {
     set result {}
@@ -173,23 +84,23 @@ lappend pdriver {MD14 pfet_01v8 2 0.15 0 VDD ENB EN}
 
 # nmos switches and drivers
 set top 0.0
-rail p VSS $west $east $top
-set top [band 0.5 n {VREFP VREFN YP1|YP2 YN1|YN2} {QN QBN} $nswitch $gspan]
-rail p VSS $west $east [expr {$top + 0.6}]
-set top [band [expr {$top + 1.1}] n {VSS QX|QBX QN|QBN QBP|QP QBPM|QPM ENB} \
+tap_rail p VSS $west $east $top
+set top [finger_band 0.5 n {VREFP VREFN YP1|YP2 YN1|YN2} {QN QBN} $nswitch $gspan]
+tap_rail p VSS $west $east [expr {$top + 0.6}]
+set top [finger_band [expr {$top + 1.1}] n {VSS QX|QBX QN|QBN QBP|QP QBPM|QPM ENB} \
     {Q|QB QX|QBX ENB EN} $ndriver]
-rail p VSS $west $east [expr {$top + 0.6}]
+tap_rail p VSS $west $east [expr {$top + 0.6}]
 
 # pmos drivers and switches
 set well_y [expr {$top + 1.6}]
 set vdd_y  [expr {$well_y + 0.9}]
-rail n VDD $west $east $vdd_y
-set top [band [expr {$vdd_y + 0.5}] p {VDD QX|QBX QN|QBN QNM|QBNM QBP|QP ENB} \
+tap_rail n VDD $west $east $vdd_y
+set top [finger_band [expr {$vdd_y + 0.5}] p {VDD QX|QBX QN|QBN QNM|QBNM QBP|QP ENB} \
     {Q|QB QX|QBX ENB EN} $pdriver]
-rail n VDD $west $east [expr {$top + 0.6}]
-set top [band [expr {$top + 1.1}] p {VREFP VREFN YP1|YP2 YN1|YN2} {QP QBP} $pswitch $gspan]
+tap_rail n VDD $west $east [expr {$top + 0.6}]
+set top [finger_band [expr {$top + 1.1}] p {VREFP VREFN YP1|YP2 YN1|YN2} {QP QBP} $pswitch $gspan]
 set vdd_top [expr {$top + 0.6}]
-rail n VDD $west $east $vdd_top
+tap_rail n VDD $west $east $vdd_top
 rect nwell [expr {$west - 0.4}] $well_y [expr {$east + 0.4}] [expr {$vdd_top + 0.7}]
 
 # ------------------------------------------------------------------------------

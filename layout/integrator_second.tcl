@@ -158,75 +158,6 @@ foreach net $right_nets { tracks_to right $net }
 # ------------------------------------------------------------------------------
 # Resistor rows
 # ------------------------------------------------------------------------------
-#
-# As res_row in common.tcl, but a chain of odd length leaves its last unit at
-# the top, on terminal levels above the links. levels gives each end net its
-# terminal level, counted away from the row on its own side.
-
-proc chain_row {name l x0 y pattern chains levels} {
-    global rpitch
-    set count [expr {[string length $pattern] + 2}]
-    set xc [expr {$x0 + ($count - 1) / 2.0 * $rpitch}]
-    place $name sky130::sky130_fd_pr__res_high_po_0p35 \
-        [list w 0.35 l $l nx $count guard 0] $xc $y
-    set top [expr {$y + $l / 2.0 + 1.0}]
-    set bottom [expr {$y - $l / 2.0 - 1.0}]
-    set toplevel [expr {$y + $l / 2.0 + 2.75}]
-    set botlevel [expr {$y - $l / 2.0 - 2.75}]
-
-    set index 0
-    set ends {}
-    foreach {chain nets} $chains {
-        set units {}
-        for {set p 0} {$p < [string length $pattern]} {incr p} {
-            if {[string index $pattern $p] eq $chain} { lappend units [expr {$p + 1}] }
-        }
-        set ty [expr {$toplevel + $index * 0.8}]
-        set by [expr {$botlevel - $index * 0.8}]
-        for {set k 0} {$k < [llength $units] - 1} {incr k} {
-            set xa [expr {$x0 + [lindex $units $k] * $rpitch}]
-            set xb [expr {$x0 + [lindex $units $k+1] * $rpitch}]
-            if {$k % 2 == 0} {
-                set from $top
-                set ly $ty
-            } else {
-                set from $bottom
-                set ly $by
-            }
-            foreach xu [list $xa $xb] {
-                vline metal1 $xu $from $ly 0.25
-                via1 $xu $ly
-            }
-            hline metal2 [expr {$xa - 0.2}] [expr {$xb + 0.2}] $ly 0.4
-        }
-        lassign $nets first last
-        set side [expr {[llength $units] % 2 ? "top" : "bottom"}]
-        lappend ends $first [lindex $units 0] bottom $last [lindex $units end] $side
-        incr index
-    }
-
-    # chain ends on the terminal levels
-    set result {}
-    foreach {net unit side} $ends {
-        set xu [expr {$x0 + $unit * $rpitch}]
-        if {$side eq "bottom"} {
-            set ly [expr {$botlevel - ($index + [dict get $levels $net]) * 0.8}]
-            vline metal1 $xu $bottom $ly 0.25
-        } else {
-            set ly [expr {$toplevel + ($index + [dict get $levels $net]) * 0.8}]
-            vline metal1 $xu $top $ly 0.25
-        }
-        via1 $xu $ly
-        dict lappend result $net [list $xu $ly]
-    }
-
-    # dummies
-    foreach unit [list 0 [expr {$count - 1}]] {
-        set xu [expr {$x0 + $unit * $rpitch}]
-        vline metal1 $xu [expr {$bottom - 1.0}] [expr {$top + 1.0}] 0.25
-    }
-    return $result
-}
 
 # RIN holds R21P, R21N, RD2P and RD2N as A to D, 13 and 25 units of 26.54 um,
 # mirrored about its centre around the odd units CABD. RS, right-aligned under
@@ -245,10 +176,10 @@ set rs_y     20.0
 set west     [expr {$rin_x0 - 2.0}]
 set stack_x  -27.0
 
-set rin_ends [chain_row RIN $unit_length $rin_x0 $rin_y $rin_pattern \
+set rin_ends [res_row RIN $unit_length $rin_x0 $rin_y $rin_pattern \
     {A {INP XP} B {INN XN} C {D2P XP} D {D2N XN}} \
     {INP 0 INN 1 D2P 2 D2N 3 XP 0 XN 1}]
-set rs_ends [chain_row RS 21.5 $rs_x0 $rs_y [string repeat EFFE 10] \
+set rs_ends [res_row RS 21.5 $rs_x0 $rs_y [string repeat EFFE 10] \
     {E {OUTP CMS} F {OUTN CMS}} \
     {CMS 0 OUTP 1 OUTN 2}]
 
