@@ -119,7 +119,7 @@ deck-step: all
 	@mkdir -p build/step
 	sed 's/^\.tran 5n /.tran 0.5n /' benches/modulator_dc.sp > build/step/modulator_dc_fine.sp
 	@grep -q '^\.tran 0\.5n ' build/step/modulator_dc_fine.sp || { echo "no .tran line to refine"; exit 1; }
-	@echo "both decks at five corners and six mismatch samples: about 2 CPU hours"
+	@echo "both decks at five corners and six mismatch samples: about 6 CPU hours with every leaf extracted"
 	-signoff sim benches/long.toml $(STEP_BENCHES) --corner $(STEP_CORNERS) --samples 0 -j 3 --out build/step/corners
 	-signoff sim benches/long.toml $(STEP_BENCHES) --corner tt --samples 6 -j 3 --out build/step/mismatch
 	$(PYTHON) -m telemetry.step --list-incomplete build/step/corners build/step/mismatch doc/deck_step.rst "make deck-step"
