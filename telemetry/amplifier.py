@@ -431,8 +431,10 @@ def temperature(log):
 def unresolved_stepping(log):
     """True where a stepping method failed and no later one completed the same point.
 
-    ngspice falls back from dynamic to true gmin stepping and then to source
-    stepping. A point is solved once any of them completes.
+    ngspice falls back from dynamic to true gmin stepping, then to source
+    stepping and last to a transient operating point. A point is solved once
+    any of them completes. These decks hold no latch that a transient
+    operating point could leave undecided.
     """
     pending = False
     for line in log.lower().splitlines():
@@ -441,7 +443,7 @@ def unresolved_stepping(log):
                 return True
         elif "stepping failed" in line:
             pending = True
-        elif "stepping completed" in line:
+        elif "stepping completed" in line or "transient op finished successfully" in line:
             pending = False
     return pending
 

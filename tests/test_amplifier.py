@@ -437,6 +437,11 @@ Note: Dynamic gmin stepping completed
 def test_stepping_resolved_by_a_later_method_passes():
     assert not amplifier.unresolved_stepping(RESOLVED)
     amplifier.check_log(RESOLVED, "run.sp")
+    transient = RESOLVED + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                            "Note: Starting source stepping\nWarning: source stepping failed\n"
+                            "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert not amplifier.unresolved_stepping(transient)
 
 
 @pytest.mark.parametrize("log", [
