@@ -150,8 +150,8 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 run-tt: all
-	@echo "modulator_dc at tt: 320 periods of the transistor modulator at +0.4 V, about 5 minutes on one core"
-	signoff sim signoff/modulator.toml modulator_dc --corner tt
+	@echo "modulator_dc at tt: 320 periods of the transistor modulator at +0.4 V and -0.4 V, about 3 CPU minutes each"
+	signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0
 
 signoff: netlist
 	signoff run signoff/modulator.toml
