@@ -327,9 +327,10 @@ table gives each with its fix and the test or run that covers it.
      - moderate
      - model_agreement also prints the first integrator's output 32 periods
        after the common start, model against transistors.
-     - ``tests/test_agreement.py`` (a tenth of a period more delay, or 20 ps
-       of transition charge, moves that state); the figure state_error_mv of
-       model_agreement.
+     - Row state_agreement (project's own, at most 5 mV at tt, where 0.05
+       periods more delay moves the state by 19 mV in the ideal loop);
+       ``tests/test_agreement.py`` (a tenth of a period more delay, or 20 ps
+       of transition charge, moves that state).
    * - W4
      - The model's resistors were linear, while the kit's reference model of
        res_high_po carries body voltage coefficients.
@@ -371,8 +372,9 @@ table gives each with its fix and the test or run that covers it.
        devices without a reason, run times given twice.
      - moderate
      - The datasheet quotes only the measured total power; S2, the layout
-       text and the labels are corrected. Run times are given once, in the
-       README's CPU-time table.
+       text and the labels are corrected. The README gives CI's run time
+       once, in its CPU-time table, and the Makefile prints the expected time
+       of each long target.
      - Reading of the README, the datasheet and the schematics.
    * - W8
      - ``spectrum.analyse`` took a tone above the band, the validation reader
