@@ -283,8 +283,8 @@ Blackman-Harris window, 0 dBFS for a full-scale sine of the bitstream).
 
 .. image:: model_spectrum_tt.png
 
-The picture was drawn by ``make plots`` from an earlier sign-off run, before
-every leaf was drawn.
+The picture, like those of sections 4 and 5.1, was drawn by ``doc/plots.py``
+from the sign-off run of section 4.
 
 ``model_agreement`` runs the transistor modulator at +0.4 V and -0.4 V for
 320 periods from a supply ramp, and the model, without noise, from the
