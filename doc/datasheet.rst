@@ -92,6 +92,47 @@ measured on those netlists at the same corner. The transistor rows are ngspice
 transients from a supply ramp.
 
 .. results: begin
+
+The figures below were made by ``signoff run`` on each configuration at commit 1094336, and written into this table by ``python3 -m telemetry.results``. A dot marks a row with one figure.
+
+=================  ========================================================================================================  ===========================  ======  =======  ========  =====  ==========
+Configuration      Row                                                                                                       Limit                        Least   Typical  Greatest  Unit   Netlist
+=================  ========================================================================================================  ===========================  ======  =======  ========  =====  ==========
+bias               Settling of IB1 and IB2 to 1 % after EN rises                                                             at most 350                  64.3    84.21    306.4     ns     layout
+comparator         Worst time between the Q and QB crossings of one decision, into feedback_dac, 1 mV input                  at most 158                  90      101      137       ps     layout
+feedback_dac       Rise minus fall delay of the worst DAC output, from the Q edge                                            at least -300, at most 300   -151.8  -27.4    90.3      ps     layout
+integrator_first   First integrator input-referred noise, 10 Hz to 20 kHz, .noise estimate on the extracted layout           at most 55                   27.59   29.12    30.37     uVrms  layout
+integrator_second  Second OTA differential-mode loop phase margin, in its integrator with comparator load, extracted layout  at least 55                  58.32   66.54    76.13     deg    layout
+modulator          Bitstream mean at +0.4 V DC, last 256 of 320 cycles (transistors)                                         at least 0.73, at most 0.77  0.75    0.75     0.75             configured
+modulator          Bitstream mean at +0.4 V DC over mismatch samples (transistors)                                           at least 0.73, at most 0.77  0.7461  .        0.75             configured
+modulator          Bitstream mean at -0.4 V DC, last 256 of 320 cycles (transistors)                                         at least 0.23, at most 0.27  .       0.25     .                configured
+modulator          Power drawn from the supply, references and bias input (transistors)                                      at most 1700                 .       400.7    .         uW     configured
+modulator          First integrator input-referred noise, 10 Hz to 20 kHz, .noise estimate                                   at most 55                   27.59   29.12    30.37     uVrms  configured
+modulator          First OTA differential-mode loop phase margin, in its integrator with next-stage load                     at least 55                  71.24   83.26    97.66     deg    configured
+modulator          First OTA common-mode loop phase margin, in its integrator with next-stage load                           at least 55                  66.65   69.75    73.36     deg    configured
+modulator          Second OTA differential-mode loop phase margin, in its integrator with comparator load                    at least 55                  58.32   66.54    76.13     deg    configured
+modulator          Second OTA common-mode loop phase margin, in its integrator with comparator load                          at least 55                  56.98   67.23    79        deg    configured
+modulator          SNDR, -6 dBFS tone at 5 kHz, 20 kHz band, on the bitstream (model)                                        at least 70                  76.28   78.38    78.38     dB     configured
+modulator          SNDR stretch goal (model)                                                                                 at least 74                  76.28   78.38    78.38     dB     configured
+modulator          SFDR, -6 dBFS tone at 5 kHz, 20 kHz band (model)                                                          at least 78                  83.09   83.09    89.26     dB     configured
+modulator          Least margin of either integrator's peak output below its OTA's linear swing at -6 dBFS (model)           at least 0                   56.9    70       72.2      %      configured
+modulator          Largest difference of model and transistor bitstream means at +0.4 V and -0.4 V DC                        at most 0.01                 .       0        .                configured
+modulator          Total integrating capacitance below the uniform-budget figure at equal noise (schematic)                  at least 30                  .       35.45    .         %      configured
+modulator          Output words compared with the reference model by the self-checking testbench                             at least 256                 .       270      .                configured
+modulator          Output words that differ from the reference model                                                         at most 0                    .       0        .                configured
+modulator          Output bits unknown after reset in Icarus                                                                 at most 0                    .       0        .                configured
+modulator          Worst setup or hold slack at the slow corner, 5% derate                                                   at least 0                   .       1.081    .         ns     configured
+modulator          Worst setup or hold slack at the fast corner, 5% derate                                                   at least 0                   .       0.1596   .         ns     configured
+modulator          Detailed-routing violations of the decimator                                                              at most 0                    .       0        .                configured
+modulator          Least VDS of any tail current source in integrator_first                                                  at least 150                 238.7   293.5    356.4     mV     configured
+modulator          Least VDS of any tail current source in integrator_second                                                 at least 150                 204.5   251.7    304.8     mV     configured
+modulator          First-integrator output of the model against the transistors, 32 periods after a common start             at most 5                    .       0.68     .         mV     configured
+modulator          Supply and reference current with EN low, after 20 us (transistors)                                       at most 1                    .       0.01456  .         uA     configured
+modulator          Supply and reference current with EN low at the leakiest corner (transistors)                             at most 10                   .       .        .         uA     configured
+modulator          Clock cycles after EN rises until the integrators and the bitstream mean settle (transistors)             at most 64                   .       1        .                configured
+modulator          Extra charge of every first-DAC transition, as a time of full-scale DAC current                           at least -14, at most 14     4.09    6.47     9.96      ps     configured
+=================  ========================================================================================================  ===========================  ======  =======  ========  =====  ==========
+
 .. results: end
 
 The OTA margins are the lower of the
@@ -263,6 +304,59 @@ Transition charge           forced decisions into integrator_first (V10 bench)  
 ==========================  ====================================================  =========================
 
 .. model: begin
+
+The parameters that ``modulator_model`` measured in the sign-off run at commit 1094336 are listed below, one column a corner, as it prints them. Rin carries the bench source's 1 kΩ. Noise densities are referred to the OTA's input (e).
+
+===================================  =======  =======  =======  =======  =======
+Parameter                            tt       ss_cold  ss_hot   ff_hot   ff_cold
+===================================  =======  =======  =======  =======  =======
+Rin + source (kΩ)                    367.1    392.9    428.6    343.6    315.0
+Rd1 (kΩ)                             366.1    391.9    427.6    342.6    314.0
+C1 (pF)                              2.355    2.654    2.654    2.076    2.076
+Summing node, first (fF)             633      694      619      586      645
+Rd1 line delay (ps)                  2246     2597     2833     1943     1781
+OTA1 gm (uS)                         276.6    311.6    232.0    239.3    322.8
+OTA1 first-stage current limit (uA)  30.0     28.9     30.1     31.0     30.0
+OTA1 GBW (MHz)                       16.8     17.1     12.4     17.6     22.5
+OTA1 second pole (MHz)               20.3     37.0     14.7     12.9     28.7
+OTA1 DC gain (dB)                    71.8     71.7     71.6     71.2     72.2
+OTA1 half-gain level (V)             1.49     1.39     1.31     1.49     1.55
+OTA1 noise at 1 kHz (nV/sqrt(Hz))    48.2     43.3     55.9     54.8     42.3
+R21 (kΩ)                             355.8    381.0    415.3    332.7    305.2
+Rd2 (kΩ)                             684.2    732.6    798.6    639.9    587.0
+Rz (kΩ)                              62.9     67.3     73.4     58.9     54.0
+C2 (pF)                              1.889    2.130    2.130    1.664    1.664
+Summing node, second (fF)            148      151      148      145      149
+Rd2 line delay (ps)                  13138    14702    15979    11753    10800
+OTA2 gm (uS)                         272.5    295.6    226.4    241.1    315.2
+OTA2 first-stage current limit (uA)  30.7     29.2     30.7     32.5     30.9
+OTA2 GBW (MHz)                       42.5     41.4     31.5     43.6     55.7
+OTA2 Miller zero (MHz)               31.9     28.3     26.4     inf      38.4
+OTA2 second pole (MHz)               52.2     78.9     46.9     796.1    58.1
+OTA2 DC gain (dB)                    62.6     62.7     62.0     57.8     62.9
+OTA2 half-gain level (V)             1.35     1.25     1.13     1.40     1.51
+OTA2 noise at 1 kHz (nV/sqrt(Hz))    135.0    123.4    162.3    155.5    117.0
+Comparator offset, sample 1 (mV)     6.30     6.04     6.75     6.57     6.03
+Clock to DAC edge at 1 mV (ns)       98.78    99.20    99.00    98.53    98.57
+DAC1 level (V)                       ±0.7978  ±0.7973  ±0.7977  ±0.7979  ±0.7977
+DAC2 level (V)                       ±0.7986  ±0.7984  ±0.7986  ±0.7987  ±0.7986
+Transition charge (ps)               6.21     9.32     11.93    7.53     4.93
+HD3 of the resistors alone (dBc)     -84.0    -84.7    -84.8    -91.3    -89.4
+HD3 with linear resistors (dBc)      -89.7    -87.8    -83.8    -89.4    -90.0
+===================================  =======  =======  =======  =======  =======
+
+The records of the same run are listed below. The SNDR and SFDR rows take the worst seeded record, and the peaks are the largest of all four records.
+
+=======  =========  =========  =========  ==========  ==========  ================
+Corner   SNDR (dB)  SFDR (dB)  SQNR (dB)  Peak 1 (V)  Peak 2 (V)  Swing margin (%)
+=======  =========  =========  =========  ==========  ==========  ================
+tt       78.38      83.09      81.86      0.445       0.360       70.0
+ss_cold  77.49      83.59      78.71      0.387       0.309       72.2
+ss_hot   76.28      86.47      80.87      0.372       0.291       71.7
+ff_hot   78.32      89.26      81.59      0.608       0.509       59.1
+ff_cold  77.08      84.97      77.37      0.667       0.576       56.9
+=======  =========  =========  =========  ==========  ==========  ================
+
 .. model: end
 
 The line delays are those of the extracted resistor units with their wiring
@@ -410,6 +504,19 @@ MREF, MOUT1 and MOUT2 as two units each, crossed over two rows with a dummy at
 each row end, and its power-down switches above them.
 
 .. areas: begin
+
+The area of each drawn leaf, as its own sign-off at commit 1094336 reports it, is listed below.
+
+=================  ===========
+Leaf               Area (µm²)
+=================  ===========
+bias               1,309
+comparator         4,071
+feedback_dac       1,906
+integrator_first   24,322
+integrator_second  24,424
+=================  ===========
+
 .. areas: end
 
 .. image:: layout_integrator_first.png

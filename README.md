@@ -74,17 +74,56 @@ that every drawn leaf is its extracted layout (capacitance only), which is the
 case for every modulator bench, and "layout" a leaf's own extraction.
 
 <!-- results: begin -->
+
+The figures below were made by `signoff run` on each configuration at commit 1094336, and written into this table by `python3 -m telemetry.results`.
+
+| Configuration | Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| bias | Settling of IB1 and IB2 to 1 % after EN rises | at most 350 | 306.42 | ns | ss_cold | layout | met |
+| comparator | Worst time between the Q and QB crossings of one decision, into feedback_dac, 1 mV input | at most 158 | 137 | ps | ss_cold | layout | met |
+| feedback_dac | Rise minus fall delay of the worst DAC output, from the Q edge | at least -300, at most 300 | -151.8 | ps | ss_cold | layout | met |
+| integrator_first | First integrator input-referred noise, 10 Hz to 20 kHz, .noise estimate on the extracted layout | at most 55 | 30.372 | uVrms | ss_cold temp=125 | layout | met |
+| integrator_second | Second OTA differential-mode loop phase margin, in its integrator with comparator load, extracted layout | at least 55 | 58.32 | deg | ff_hot | layout | met |
+| modulator | Bitstream mean at +0.4 V DC, last 256 of 320 cycles (transistors) | at least 0.73, at most 0.77 | 0.75 |  | tt vin=0.4 | configured | met |
+| modulator | Bitstream mean at +0.4 V DC over mismatch samples (transistors) | at least 0.73, at most 0.77 | 0.74609 |  | tt vin=0.4 sample 4 | configured | met |
+| modulator | Bitstream mean at -0.4 V DC, last 256 of 320 cycles (transistors) | at least 0.23, at most 0.27 | 0.25 |  | tt vin=-0.4 | configured | met |
+| modulator | Power drawn from the supply, references and bias input (transistors) | at most 1700 | 400.68 | uW | tt vin=0.4 | configured | met |
+| modulator | First integrator input-referred noise, 10 Hz to 20 kHz, .noise estimate | at most 55 | 30.372 | uVrms | ss_cold temp=125 | configured | met |
+| modulator | First OTA differential-mode loop phase margin, in its integrator with next-stage load | at least 55 | 71.24 | deg | ff_hot | configured | met |
+| modulator | First OTA common-mode loop phase margin, in its integrator with next-stage load | at least 55 | 66.65 | deg | ff_hot | configured | met |
+| modulator | Second OTA differential-mode loop phase margin, in its integrator with comparator load | at least 55 | 58.32 | deg | ff_hot | configured | met |
+| modulator | Second OTA common-mode loop phase margin, in its integrator with comparator load | at least 55 | 56.98 | deg | ff_hot | configured | met |
+| modulator | SNDR, -6 dBFS tone at 5 kHz, 20 kHz band, on the bitstream (model) | at least 70 | 76.28 | dB | ss_hot | configured | met |
+| modulator | SNDR stretch goal (model) | at least 74 | 76.28 | dB | ss_hot | configured | met (stretch) |
+| modulator | SFDR, -6 dBFS tone at 5 kHz, 20 kHz band (model) | at least 78 | 83.09 | dB | tt | configured | met |
+| modulator | Least margin of either integrator's peak output below its OTA's linear swing at -6 dBFS (model) | at least 0 | 56.9 | % | ff_cold | configured | met |
+| modulator | Largest difference of model and transistor bitstream means at +0.4 V and -0.4 V DC | at most 0.01 | 0 |  | tt | configured | met |
+| modulator | Total integrating capacitance below the uniform-budget figure at equal noise (schematic) | at least 30 | 35.45 | % | tt | configured | met (stretch) |
+| modulator | Output words compared with the reference model by the self-checking testbench | at least 256 | 270 |  | tt | configured | met |
+| modulator | Output words that differ from the reference model | at most 0 | 0 |  | tt | configured | met |
+| modulator | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | configured | met |
+| modulator | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 1.0813 | ns | tt | configured | met |
+| modulator | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1596 | ns | tt | configured | met |
+| modulator | Detailed-routing violations of the decimator | at most 0 | 0 |  | tt | configured | met |
+| modulator | Least VDS of any tail current source in integrator_first | at least 150 | 238.7 | mV | ss_cold | configured | met |
+| modulator | Least VDS of any tail current source in integrator_second | at least 150 | 204.5 | mV | ss_cold | configured | met |
+| modulator | First-integrator output of the model against the transistors, 32 periods after a common start | at most 5 | 0.68 | mV | tt | configured | met |
+| modulator | Supply and reference current with EN low, after 20 us (transistors) | at most 1 | 0.014555 | uA | tt | configured | met |
+| modulator | Supply and reference current with EN low at the leakiest corner (transistors) | at most 10 | 3.7466 | uA | ff_hot | configured | met |
+| modulator | Clock cycles after EN rises until the integrators and the bitstream mean settle (transistors) | at most 64 | 1 |  | tt | configured | met |
+| modulator | Extra charge of every first-DAC transition, as a time of full-scale DAC current | at least -14, at most 14 | 9.96 | ps | ss_hot | configured | met |
+
 <!-- results: end -->
 
-CI_VERDICTS
+In that run (1094336) every configuration ended as follows: bias SIGNOFF PASS, comparator SIGNOFF PASS, feedback_dac SIGNOFF PASS, integrator_first SIGNOFF PASS, integrator_second SIGNOFF PASS, modulator SIGNOFF FAIL, because that fault was not caught. With its row now in `signoff/pending` the modulator ends SIGNOFF OPEN, and every specification row of the run was met.
 
 The planted faults are listed below with what caught them in that run.
 
 | Configuration | Fault | Caught by |
 |---|---|---|
-| modulator | OTA2 Miller capacitors drawn at the C2 unit size, in schematic and layout | phase_margin_second_dm (FAULT_MILLER) |
-| modulator | Rz units ten times too long, in schematic and layout | sndr (FAULT_RZ) |
-| modulator | decimator rounding offset one bit high | decimator_failures (FAULT_DECIMATOR) |
+| modulator | OTA2 Miller capacitors drawn at the C2 unit size, in schematic and layout | phase_margin_second_dm (15.67 deg at ff_hot) |
+| modulator | Rz units ten times too long, in schematic and layout | not caught: the model's OTA2 fit fails at ss_cold, so the sndr row has no value there, which signoff does not count; listed in `signoff/pending` |
+| modulator | decimator rounding offset one bit high | decimator_failures (144 at tt) |
 | integrator_first | a C1 column wired to the wrong side | LVS |
 | integrator_first | OTA1 Miller slip in the schematic | LVS |
 | integrator_second | two output-stage gates drawn on MIDP | LVS |
@@ -113,7 +152,7 @@ integrators stop at the measured output range, and it stops with an error
 when a virtual ground leaves its measured table. With every error off it
 reproduces the ideal loop's bitstream bit for bit. From the transistor runs'
 own states it gives the same means at ±0.4 V and the first integrator's output
-32 periods later within STATE_ERROR mV (row state_agreement). At 45 % and 55 %
+32 periods later within 0.68 mV (row state_agreement). At 45 % and 55 %
 clock duty it meets every row at ff_cold, ff_hot and ss_cold with low RC
 (`doc/crossings_model.rst`) and at ss_hot with every leaf extracted
 (`doc/crossings_model_extracted.rst`).
@@ -173,13 +212,16 @@ quoted. The tone runs keep 0.5 ns.
 
 The table below compares two runs of `.ci/run` on clean clones with an empty
 HOME, one after the other on this 8-core machine (`/usr/bin/time`): the last
-landed commit beeed31, and CI_COMMIT. beeed31 now ends with its lock check
+landed commit beeed31, and 1094336. beeed31 now ends with its lock check
 failed, because the locked limits of the four new leaves came after it, but it
 runs every check of its own.
 
-CI_TABLE
+| Run | Commit | Wall time | User CPU | System CPU | CPU in all | Tests | Verdicts |
+|---|---|---|---|---|---|---|---|
+| signed-off design | beeed31 | 51:24.22 | 16,047 s | 95 s | 269 min | 321 passed | every check passed but the lock of integrator_first and modulator |
+| drawn core | 1094336 | 57:03.51 | 15,091 s | 110 s | 253 min | 366 passed | five leaves SIGNOFF PASS, modulator FAIL on one fault (now pending) |
 
-CI_CPU_TEXT
+The drawn core's CI took 94 % of the signed-off design's CPU time on the same machine, against a target of 60 %. On two cores of this speed it needs at least 127 minutes of wall time, against CI's limit of 120. The 320-period runs now print at 5 ns and solve with KLU, and the transition bench runs 1 ns steps with KLU. In the process list a 320-period run of the signed-off design passed 10 CPU-minutes and one of the drawn core ended near 3, and a transition run went from about 12 to about 3.5, but the extracted leaves, four new sign-off configurations, the power-down runs and the model's characterisation on the extraction took most of the saving back. The target stands in `signoff/pending`.
 
 The sizing below is printed by `make sizing`. The first stage takes nearly the
 whole noise budget because the second stage's resistors and capacitors sit at
