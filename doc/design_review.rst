@@ -412,7 +412,10 @@ table gives each with its fix and the test or run that covers it.
      - Each fault patches the schematic and the layout script together (Rz
        units ten times too long, Miller capacitors at the C2 unit), so LVS
        still matches, and is built with ``make netlist layout``.
-     - The faults of ``signoff/modulator.toml``.
+     - The faults of ``signoff/modulator.toml``. The Miller slip is caught
+       (15.7 degrees at ff_hot). The Rz slip makes the model's fit of OTA2
+       fail at ss_cold, which signoff does not count as a catch, so it stands
+       in ``signoff/pending``.
    * - P3
      - The macro would fail LVS on the top level's estimated wire loads.
      - serious

@@ -115,7 +115,7 @@ The figures below were made by `signoff run` on each configuration at commit 109
 
 <!-- results: end -->
 
-In that run (1094336) every configuration ended as follows: bias SIGNOFF PASS, comparator SIGNOFF PASS, feedback_dac SIGNOFF PASS, integrator_first SIGNOFF PASS, integrator_second SIGNOFF PASS, modulator SIGNOFF FAIL, because that fault was not caught. With its row now in `signoff/pending` the modulator ends SIGNOFF OPEN, and every specification row of the run was met.
+In that run (1094336) every configuration ended as follows: bias SIGNOFF PASS, comparator SIGNOFF PASS, feedback_dac SIGNOFF PASS, integrator_first SIGNOFF PASS, integrator_second SIGNOFF PASS, modulator SIGNOFF FAIL, because the Rz fault of the table below was not caught. With its row now in `signoff/pending` the modulator ends SIGNOFF OPEN, and every specification row of the run was met.
 
 The planted faults are listed below with what caught them in that run.
 
