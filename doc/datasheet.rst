@@ -533,8 +533,23 @@ integrator_second  24,424
 ------------------------------
 
 Every binding row of the specification is met at every corner (section 4)
-with every analog leaf drawn and extracted. ``signoff/pending`` lists what is
-not done yet, and the limits of what was run are listed below.
+with every analog leaf drawn and extracted. ``signoff/pending`` lists the
+planted fault that is not caught, and what is not done yet and the limits of
+what was run are listed below.
+
+- The sizing code derives each resistor as one device and C1 without the MIM
+  fringe, so the drawn first integrator's RC sits 6.8 % above the sized value
+  (1.406 of design at ss_hot). The loop tolerates it
+  (``doc/loop_extracted.rst``), but the sizing does not count it yet.
+- integrator_second's Rz± is one 61.83 µm unit a side, not a multiple of the
+  26.54 µm unit of R21 and Rd2, so its heads are not matched to theirs.
+- The model validation does not yet print the ideal loop's figures on the
+  same 8,192-period record beside each row; that needs the 2.5 CPU-hour tone
+  runs again.
+- The print-step record (``doc/deck_step.rst``) lacks mismatch samples 1 to 4
+  at 0.5 ns, whose runs passed their 30-minute limit on a shared machine.
+- CI took 253 CPU-minutes at commit 1094336 against 269 at beeed31 on the same
+  machine (94 %), against a target of 60 % (README, section 2.1).
 
 - The top level that joins the leaves is hand-written SPICE with estimated
   wire loads. The macro that places the leaves is not drawn, so no figure

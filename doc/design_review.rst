@@ -308,8 +308,8 @@ table gives each with its fix and the test or run that covers it.
        streams part in the first cycles and the peaks differ by up to 0.26 V,
        so the 5 ns deck is taken for its mean and power only.
      - ``make deck-step`` (``doc/deck_step.rst``; four of the six mismatch
-       samples at 0.5 ns passed their time limit and stand in
-       ``signoff/pending``); the CPU-time table of the README.
+       samples at 0.5 ns passed their time limit and are not in it); the
+       CPU-time table of the README.
    * - W2
      - Quoted model figures came from an older commit, and the model's SFDR
        moved by 1.4 dB with the OTA transfer's sweep step alone.
@@ -362,8 +362,8 @@ table gives each with its fix and the test or run that covers it.
        set at the fast end. The second integrator's resistors are drawn as
        unit chains in the schematic too, so their heads are simulated. The
        model's duty crossings include ss_hot, run on every leaf's
-       extraction. The sizing code does not count heads and fringe yet, which
-       stands in ``signoff/pending``.
+       extraction. The sizing code does not count heads and fringe yet
+       (datasheet, section 10).
      - ``doc/loop_extracted.rst``; ``doc/crossings_model_extracted.rst``
        (SNDR 76.1 dB and SFDR 82.1 dB at 55 % duty, the worse end).
    * - W7
@@ -394,8 +394,8 @@ table gives each with its fix and the test or run that covers it.
      - The validation's harmonics sit at the record's floor.
      - minor
      - Not done: the ideal loop's figures on the same record need the model
-       validation to be run again beside the 2.5 CPU-hour tone runs. It
-       stands in ``signoff/pending``.
+       validation to be run again beside the 2.5 CPU-hour tone runs
+       (datasheet, section 10).
      - None yet.
    * - P1
      - CI could not hold the drawn core as first planned.

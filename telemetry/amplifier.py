@@ -433,8 +433,10 @@ def unresolved_stepping(log):
 
     ngspice falls back from dynamic to true gmin stepping, then to source
     stepping and last to a transient operating point. A point is solved once
-    any of them completes. These decks hold no latch that a transient
-    operating point could leave undecided.
+    any of them completes. The second stage's deck loads OTA2 with the
+    comparator, clock low, whose latches reach the OTA only through its input
+    pair's gates, so a latch state that a transient operating point leaves
+    does not reach the OTA's figures.
     """
     pending = False
     for line in log.lower().splitlines():

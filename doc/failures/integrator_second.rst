@@ -120,4 +120,6 @@ like the others.
 The row phase_margin_second_dm is measured with the comparator as the load,
 and the comparator has no layout yet, so the row cannot pass even though the
 extracted integrator meets it at every corner (58.5 degrees or more, least at
-ff_hot). The row stands in the pending list until the comparator is drawn.
+ff_hot). The row stood in the pending list until the comparator was drawn; with
+the drawn comparator as load it reads 58.3 degrees at ff_hot (clean-clone run
+at commit 1094336).

@@ -221,7 +221,7 @@ runs every check of its own.
 | signed-off design | beeed31 | 51:24.22 | 16,047 s | 95 s | 269 min | 321 passed | every check passed but the lock of integrator_first and modulator |
 | drawn core | 1094336 | 57:03.51 | 15,091 s | 110 s | 253 min | 366 passed | five leaves SIGNOFF PASS, modulator FAIL on one fault (now pending) |
 
-The drawn core's CI took 94 % of the signed-off design's CPU time on the same machine, against a target of 60 %. On two cores of this speed it needs at least 127 minutes of wall time, against CI's limit of 120. The 320-period runs now print at 5 ns and solve with KLU, and the transition bench runs 1 ns steps with KLU. In the process list a 320-period run of the signed-off design passed 10 CPU-minutes and one of the drawn core ended near 3, and a transition run went from about 12 to about 3.5, but the extracted leaves, four new sign-off configurations, the power-down runs and the model's characterisation on the extraction took most of the saving back. The target stands in `signoff/pending`.
+The drawn core's CI took 94 % of the signed-off design's CPU time on the same machine, against a target of 60 %. On two cores of this speed it needs at least 127 minutes of wall time, against CI's limit of 120. The 320-period runs now print at 5 ns and solve with KLU, and the transition bench runs 1 ns steps with KLU. In the process list a 320-period run of the signed-off design passed 10 CPU-minutes and one of the drawn core ended near 3, and a transition run went from about 12 to about 3.5, but the extracted leaves, four new sign-off configurations, the power-down runs and the model's characterisation on the extraction took most of the saving back. The target is not met.
 
 The sizing below is printed by `make sizing`. The first stage takes nearly the
 whole noise budget because the second stage's resistors and capacitors sit at
@@ -237,8 +237,8 @@ their limits (684 kOhm for a 0.35 µm res_high_po, 0.5 pF).
 | C2 | 1.800 pF | 7 x 11.19 x 11.19 µm |
 
 The sizing gives each resistor as one device, so the drawn chains carry more
-heads than it counts, and C1's MIM fringe is left out; `signoff/pending`
-lists this. The total integrating capacitance is 8.09 pF against 12.54 pF for
+heads than it counts, and C1's MIM fringe is left out. This is not done yet
+(datasheet, section 10). The total integrating capacitance is 8.09 pF against 12.54 pF for
 the same budget split evenly between the stages under the same limits. The
 loop uses an NTF out-of-band gain of 1.9, chosen by `make sweep`
 (`doc/loop_sweep.rst`). Design failures met on the way are kept in
@@ -282,5 +282,4 @@ runs the decimator's testbench, reset test and flow into `build/decimator/`.
 beside them, and `make plots` draws the datasheet's curves from the last
 `signoff run` of the modulator. `.ci/run` builds everything from a clean
 clone, runs the tests and `signoff run` on each configuration, and prints
-`signoff/pending`. The CPU time of each of these runs is given once, in the
-table of section 2.1 and in the records that they write.
+`signoff/pending`. The Makefile prints the expected run time of each long target.
