@@ -300,7 +300,7 @@ table gives each with its fix and the test or run that covers it.
      - serious
      - modulator_dc and modulator_wake print at 5 ns and solve with KLU, and
        the transition bench runs 1 ns steps with KLU, which read its term
-       within 0.02 ps of the 0.2 ns runs. The tone runs keep 0.5 ns, where a
+       within 0.02 ps of the 0.2 ns runs at tt and 0.3 ps at ss_cold. The tone runs keep 0.5 ns, where a
        coarse step cost 6.5 dB of SNDR. Every bench's time-out is at least
        twice its CPU time measured on a busy machine. At 5 ns the mean agreed
        with 0.5 ns at every corner and in every sample that finished, but for

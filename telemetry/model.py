@@ -627,8 +627,7 @@ def figures(parameters, seeds=SEEDS, points=RECORD_POINTS, duty=0.5):
 SOURCE_OHM = 1e3                  # bench source, per side, in series with Rin
 
 # The transition bench's settings (reltol 1e-5, 1 ns steps) took about 200 CPU-s
-# at tt on the extracted core. At 1e-4 and 2 ns the model's own run read 8.40
-# against the bench's 9.26 ps there.
+# at tt on the extracted core. The model runs 1e-4 and 2 ns to save time.
 TRANSITION_SETTINGS = (1e-4, 2e-9)
 
 

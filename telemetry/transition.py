@@ -215,8 +215,8 @@ DECK = """* transition: comparator, feedback_dac and integrator_first, forced de
 
 * The project's reltol of 1e-3 moves edge times by tens of picoseconds, as much
 * as the term measured here. At 1e-5 and 1e-6 the term agrees within 0.1 ps.
-* KLU and a 1 ns step limit read the same term as the simulator's default
-* solver at 0.2 ns, within 0.02 ps, in a third of the time.
+* KLU and a 1 ns step limit read the term of the default solver at 0.2 ns
+* within 0.02 ps at tt and 0.3 ps at ss_cold, in a third of the time.
 .option reltol={reltol} klu
 
 xbias  ib ib1 ib2 vdd vdd 0                          bias
