@@ -211,8 +211,10 @@ mean within 0.75 ± 0.02 at +0.4 V. The rows idle_current (tt, at most 1 µA),
 idle_current_hot (ff_hot, at most 10 µA) and wake_cycles (tt, at most 64) of
 section 4 hold these figures. A window mean admits a few wrong decisions, so
 the count says when the loop is back in range, not when every bit is right.
-While EN is low the decimator reads -32768, and its first clean word comes
-64 + 3 x 128 = 448 periods (87.5 µs) after EN rises.
+While EN is low the decimator reads -32768. The first word loaded
+64 + 3 x 128 = 448 periods (87.5 µs) or more after EN rises is clean. rst_n,
+not EN, sets the word phase, so that word arrives 448 to 575 periods (87.5 to
+112.3 µs) after EN rises.
 
 6. Capacitance sizing
 ---------------------

@@ -455,7 +455,8 @@ table gives each with its fix and the test or run that covers it.
      - A window mean does not bound the wake-up time.
      - minor
      - The wake-up is printed as a cycle count. The decimator's first clean
-       word comes 448 periods after EN rises.
+       word is the first loaded 448 periods or more after EN rises; rst_n sets
+       the word phase, so it arrives 448 to 575 periods after EN rises.
      - modulator_wake; the datasheet's power-down section.
    * - P8
      - The macro area was underestimated.

@@ -137,7 +137,9 @@ currents, the comparator holds its StrongARM in reset and DOUT low, and all
 four DAC switches open. modulator_wake reads the supply and reference current
 after 20 µs with EN low, then counts the clock cycles until both integrators
 and the bitstream mean settle after EN rises (datasheet section 5.3). The
-decimator's first clean word follows 448 periods after EN rises.
+decimator's first clean word is the first loaded 448 periods or more after EN
+rises; rst_n sets the word phase, so it arrives 448 to 575 periods after EN
+rises.
 
 The behavioural model (`telemetry/model.py`) steps both integrators in state
 space with every parameter measured by the bench itself at its corner: each
